@@ -1,0 +1,47 @@
+# Layouts, netlists, checks and sign-off of the idac6 library.
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+
+PYTHON ?= python3
+CELLS := idac6_unit guard_ring_ptap guard_ring_ntap
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SOURCES := $(wildcard santile/*.py)
+
+.PHONY: all layout netlist rings signoff test clean
+
+all: layout netlist
+
+layout: $(GDS)
+
+# one KLayout run draws every cell
+$(GDS) &: $(SOURCES)
+	klayout -zz -r santile/build.py -rd out=build/gds
+
+netlist: $(NETLISTS)
+
+# xschem's exit code is not a verdict; the netlist file and its .subckt line are
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	rm -f $@
+	-xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
+	  --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/netlist $<
+	@grep -qi '^\.subckt $* ' $@ || (echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1)
+
+# own stand-in for lvs on the ring cells, which hold no device
+rings: $(GDS)
+	$(PYTHON) -m santile.checks.ring build/gds/guard_ring_ptap.gds guard_ring_ptap ptap VSS
+	$(PYTHON) -m santile.checks.ring build/gds/guard_ring_ntap.gds guard_ring_ntap ntap VDD
+
+signoff: layout netlist rings
+	signoff run signoff/idac6.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,158 @@
+Design review
+=============
+
+This table holds the findings of the review of the IDAC6 plan (the santile
+architecture) and of a second review of the same plan. Each row gives the
+case that fails, its severity, the fix adopted or the reason for none, and the
+test or run that covers it in the repository now, or "not built yet". Figures
+in rows R1 to R6 come from the short ngspice runs of the first review, as
+recorded under the same numbers in the design review of the IDAC6 plan.
+Figures in rows S1 to S3 are worked out from the numbers of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. The minimum-L cascode fault cannot fail the output-resistance row.
+     - With M2 at L = 0.13 um the cell still gives about 20 times r_o of M1,
+       which is 96 to 215 MOhm at tt, 85 to 135 MOhm at slow and 68 MOhm at
+       ss, 1.08 V, -40 C. All of these clear the 50 MOhm limit, and no
+       sensible width of M2 or length of M1 brings the figure under it.
+     - high
+     - L2 follows a written rule (Rout at least five times the limit at each
+       corner and crossing) instead of least area, which would push L2 to
+       minimum. The sizing study reports the minimum-L Rout beside the chosen
+       cell. The fault entry is kept and, when it escapes, is listed as a miss
+       with its figures and three recorded sizing attempts. M1 is not
+       shortened and the bias margin is not cut to catch it.
+     - benches/rout.sp, which signoff runs at tt, slow and fast, with the
+       [[fault]] entry of tests/faults/cascode_min_l.patch
+       (fails = "spec:rout"). The entry is expected to escape, and if it does
+       it stays on signoff/pending as a listed miss with its figures.
+       doc/unit_sizing.rst gives Rout with M2 at 0.13 um at seven points. The
+       sizing study in code (santile/sizing.py) and its fault table are not
+       built yet.
+   * - R2. Node X sits at 0.5 to 0.65 V rather than 0.45 V, and M2 leaves
+       saturation at the cold crossing.
+     - A 0.5 um by 0.13 um unit switch with its NWell on VDD lifts X to
+       0.65 V at ss, 1.08 V, -40 C. With M1 held 0.10 V above saturation, M2
+       is then 9 mV short of its saturation voltage and Rout drops to
+       95 MOhm. A rout bench that fixes the drain at 0.45 V would report about
+       twice the in-circuit Rout at slow.
+     - medium
+     - X is simulated at each corner and crossing. The unit switch is at
+       least 2 um by 0.13 um, or each bit's switch NWell is tied to X. The
+       sizing keeps M1 and M2 each 50 mV above saturation and W2 at least W1,
+       and holds VBC above the saturation voltage of the bias sink at slow.
+     - benches/rout.sp sets X in the deck with a 2 um by 0.13 um unit switch
+       at tt, slow and fast. doc/unit_sizing.rst gives X and the saturation
+       margins of M1 and M2 at the three corners and the four crossings. The
+       sizing study's headroom table and the crossing runs are not built yet.
+   * - R3. The guard-ring fault and LU.a.
+     - If the ntap ring is the only well tie of a square 10 by 10 array of
+       4.6 um sites, the centre P+ lies 23 um from it and the healthy array
+       fails LU.a in the kit's deck. The planned LU.b check looks only at N+
+       Activ outside NWell, which the PMOS array does not contain, so deleting
+       the array's rings does not trip it. Deleting only the ptap ring trips
+       nothing.
+     - medium
+     - The array is 4 by 16 active sites (6 by 18 with dummies), about 24 um
+       on its short side. Deleting the array's ntap ring fails lvs, and a
+       second entry fails drc on LU.a. Deleting the drivers' ptap ring fails
+       drc on LU.b and the project's LU.b check. latchup.py also measures
+       LU.a. idac6_unit is a single site inside its own rings.
+     - idac6_unit sits inside its own ntap and ptap rings.
+       tests/faults/unit_ntap_ring_deleted.patch deletes its ntap ring, with
+       one [[fault]] entry that fails lvs and one that fails drc on LU.a. The
+       array's and the drivers' ring faults, and santile/rules/latchup.py
+       with its tests, are not built yet.
+   * - R4. The sizing expressions as first set up cannot agree with ngspice.
+     - The common-source row of M1 with R_D set to the resistance into the
+       source of M2 gives 0.663, which is the gain to the drain of M1. The
+       gain from VBP to the 5 kOhm output is 0.0453. Coding R_F open as inf
+       gives 0 x inf = NaN. A two-point .op with a 50 mV step reads 125 MOhm
+       at slow where .ac gives 149 MOhm. A VBC bench with 5 kOhm directly on
+       the drain of M2 biases M2 at 0.9 V instead of 0.33 V.
+     - medium
+     - The VBP gain is the common-source row of M1 times the common-gate row
+       of M2. Open and shorted elements are coded as their limits. Two-point
+       steps are 5 mV or less, and operating points are taken in circuit with
+       the switch in place.
+     - Not built yet. The sizing study in code (santile/sizing.py), its
+       expression tests against a nodal solve with an open R_F case, and the
+       comparison of each row with ngspice at each corner come with the
+       sizing work.
+   * - R5. Plain inverter pairs break before make on one edge.
+     - When the first inverter drives the OUTP gate and the second drives the
+       OUTN gate, a falling D turns one switch off an inverter delay before
+       the other turns on. At slow, 32 uA into about 55 fF raises X of the MSB
+       by about 58 mV for 0.1 ns, beyond the margin of M2, and puts about
+       3.2 fC (0.5 LSB of glitch) on the output. Settling still passes.
+     - low
+     - The true and complement paths are matched in delay and the last stages
+       pull down harder than they pull up, so the gate signals cross below
+       VDD/2. The crossing is checked on both edges.
+     - Not built yet. The settle bench, which is to print the crossing
+       voltage of each edge, comes with the switches and drivers.
+   * - R6. The stretch SFDR row ran at three corners, and CI time had no
+       budget.
+     - The locked sfdr row named no corners, so a 256-code transient of 2 to
+       8 minutes would run three times. The static bench as 64 separate
+       operating points takes about 25 s a run, over 43 runs.
+     - low
+     - The sfdr row is measured at tt only, a change to the locked table that
+       eases no limit. The static bench is one DC sweep of a decoded code
+       source, and the sine bench uses steps of 1 ns or more. The halved-MSB
+       fault aims at the nominal dnl row. CI time is a row of the budget
+       table, and one whole run is timed on two cores before a bench lands.
+     - The locked specification already names tt as the only corner of the
+       sfdr row. The static and sine benches, the halved-MSB fault and the
+       timed two-core CI run are not built yet and come with the DAC top.
+   * - S1. The sine bench as planned cannot see glitches or skew between the
+       bit drivers.
+     - The plan samples the output only at code ends. If bit 5 switches 2 ns
+       late, each mid-scale crossing carries a pulse of
+       32 uA x 5 kOhm x 2 ns = 0.32 nVs. On a 1 MHz sine this gives roughly
+       1.3 mV of odd harmonics against 157 mV (about 42 dBc, under the 45 dBc
+       row), and settling still passes.
+     - medium
+     - SFDR is computed over 0 to 10 MHz from the whole output waveform,
+       resampled uniformly at a step short enough to resolve glitches, not
+       from code-end samples. The six drivers must be matched in delay, and
+       the settle bench is to report driver skew.
+     - Not built yet (pending row unbuilt:bench:sine).
+   * - S2. The worst supply and temperature crossings are run only with the
+       rout bench.
+     - ss, 1.08 V, -40 C and ff, 1.08 V, 125 C are not corners of the table.
+       The plan runs them once with the shortest bench (rout, with X held for
+       .ac), which cannot show INL lost when the switch leaves saturation,
+       nor slow settling.
+     - medium
+     - The static, rout and settle benches run on the extracted macro at each
+       crossing against the same limits, before each release and after any
+       change to the circuit or the layout.
+     - Not built yet (pending row unbuilt:run:crossings). doc/unit_sizing.rst
+       gives X, the saturation margins and Rout of the unit cell at the
+       crossings, but not INL or settling.
+   * - S3. The VBP and VBC bias loop may start only from leakage.
+     - If the PMOS copy of IREF that feeds the VBC branch is an ordinary unit
+       cell with its cascode on VBC, then once VBC has risen with VDD all the
+       cascodes are off and nothing pulls VBC down, worst at -40 C. The
+       planned benches all start from a solved operating point, so none of
+       them shows it.
+     - high
+     - The bias copy is taken from a source device with no VBC cascode, or a
+       start-up device is added. A transient bench ramps VDD and IREF from
+       zero in both orders at each corner and crossing.
+     - Not built yet (pending row unbuilt:bench:startup). It comes with the
+       bias branch.
+
+Findings R1 to R6 came from the review of the plan before any design work,
+in which each case was run briefly on the kit's models. S1 to S3 came from a
+second reading of the plan and the specification, with nothing simulated, and
+each holds for the plan as written.

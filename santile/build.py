@@ -1,0 +1,39 @@
+"""Builds every layout of the idac6 signoff library; run as klayout -zz -r santile/build.py -rd out=DIR."""
+
+import os
+import sys
+import traceback
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from santile import kit as kits  # noqa: E402
+from santile.draw import Drawer  # noqa: E402
+from santile import idac6, rings  # noqa: E402
+
+RING_INSIDE = (8.0, 4.0)       # inside of the signed-off ring instances, um
+
+
+def cells(drawer):
+    unit, _ = idac6.unit_cell(drawer)
+    ptap = rings.ring_cell(drawer, "guard_ring_ptap", "ptap", RING_INSIDE, "VSS")
+    ntap = rings.ring_cell(drawer, "guard_ring_ntap", "ntap", RING_INSIDE, "VDD")
+    return [unit, ptap, ntap]
+
+
+def main(out):
+    kit = kits.load(os.environ.get("SANTILE_KIT", "ihp-sg13g2"))
+    out = Path(out)
+    drawer = Drawer(kit)
+    built = cells(drawer)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in built:
+        drawer.write(cell, out / f"{cell.name}.gds")
+        print(f"wrote {out / (cell.name + '.gds')}")
+
+
+try:
+    main(globals().get("out", "build/gds"))
+except Exception:
+    traceback.print_exc()
+    sys.exit(1)

@@ -1,0 +1,10 @@
+class SantileError(Exception):
+    pass
+
+
+class KitError(SantileError):
+    pass
+
+
+class ParameterError(SantileError, ValueError):
+    pass

@@ -1,0 +1,108 @@
+"""Guard ring geometry: a ptap ring, or an ntap ring in its NWell, around a region."""
+
+from dataclasses import dataclass
+
+from santile import geometry
+from santile.errors import ParameterError
+from santile.geometry import Box, to_dbu, to_um
+
+KINDS = ("ptap", "ntap")
+
+
+@dataclass(frozen=True)
+class RingPlan:
+    kind: str
+    outer: Box          # outer edge of the tap diffusion
+    width: int          # bar width
+    bars: tuple         # four tap bars, nm
+    well: Box | None    # NWell of an ntap ring
+    extent: Box         # everything drawn, wells included
+
+
+def plan_ring(kit, kind, around, width_um=None, clearance_um=None, inner_um=None):
+    """Place a ring around the box 'around' (nm).
+
+    The inside is 'around' grown by the clearance, or the inner size (width, height in um)
+    centred on 'around' when given; either way it must hold 'around' with the clearance.
+    """
+    if kind not in KINDS:
+        raise ParameterError(f"ring kind must be one of {', '.join(KINDS)}, got {kind!r}")
+    tap_min = kit.rule(f"{kind}1_minLW")
+    grid = to_dbu(kit.rule("grid"))
+    if width_um is None:
+        width_um = tap_min
+    geometry.require_at_least("ring width", width_um, tap_min, f"the kit's {kind}1 minimum")
+    geometry.require_on_grid("ring width", width_um, to_um(grid))
+    least_clearance = ring_clearance(kit, kind)
+    if clearance_um is None:
+        clearance_um = least_clearance
+    geometry.require_at_least("ring clearance", clearance_um, least_clearance,
+                              f"the least clearance of a {kind} ring")
+    width = to_dbu(width_um)
+    clearance = geometry.snap_up(to_dbu(clearance_um), grid)
+
+    needed = around.enlarged(clearance)
+    if inner_um is None:
+        inner = needed
+    else:
+        inner_w, inner_h = inner_um
+        geometry.require_positive("ring inner width", inner_w)
+        geometry.require_positive("ring inner height", inner_h)
+        for name, have, need in (("ring inner width", to_dbu(inner_w), needed.width),
+                                 ("ring inner height", to_dbu(inner_h), needed.height)):
+            if have < need:
+                raise ParameterError(
+                    f"{name} = {to_um(have):g} um is smaller than the {to_um(need):g} um it must "
+                    f"hold (the region it surrounds and {to_um(clearance):g} um of clearance "
+                    f"on each side)")
+        cx, cy = needed.center
+        half_w = geometry.snap_up(to_dbu(inner_w) // 2, grid)
+        half_h = geometry.snap_up(to_dbu(inner_h) // 2, grid)
+        inner = Box(cx - half_w, cy - half_h, cx + half_w, cy + half_h)
+        inner = inner.union(needed)
+
+    outer = corner_safe(kit, inner.enlarged(width), width, grid)
+    bars = tuple(geometry.ring_bars(outer, width))
+    well = None
+    extent = outer
+    if kind == "ntap":
+        well = outer.enlarged(geometry.snap_up(to_dbu(kit.rule("NW_e")), grid))
+        extent = well
+    return RingPlan(kind, outer, width, bars, well, extent)
+
+
+def ring_clearance(kit, kind):
+    """Least room between a ring's diffusion and what it surrounds.
+
+    The ntap PCell draws nBuLay NW_e beyond its diffusion, which keeps NBL.f from any P+ Activ
+    inside. Around an ntap ring a ptap ring keeps NBL.f from that nBuLay at the well edge.
+    Metal1 and Activ spacing hold for straps and diffusion that reach the region's edge.
+    """
+    common = max(kit.rule("M1_b"), kit.rule("Act_b"))
+    if kind == "ntap":
+        return max(common, kit.rule("NBL_f") + kit.rule("NW_e"), kit.rule("pSD_d") + kit.rule("pSD_c"))
+    return max(common, kit.rule("NW_f"), kit.rule("NBL_f"))
+
+
+def corner_safe(kit, outer, width, grid):
+    """Grow the ring until the contact rows of abutting bars keep the contact space at the corners.
+
+    Each bar gets its own centred contact array from the PCell, so the end of a side bar and
+    the row of a full-width bar meet at the corner; the outer size steps by one grid unit
+    until both gaps meet Cnt_b.
+    """
+    size = to_dbu(kit.rule("Cnt_a"))
+    space = to_dbu(kit.rule("Cnt_b"))
+    enclosure = to_dbu(kit.rule("Cnt_c"))
+    for _ in range(200):
+        _, cross = geometry.contact_row(width, size, space, enclosure, grid)
+        ok = True
+        for length in (outer.height - 2 * width, outer.width - 2 * width):
+            count, start = geometry.contact_row(length, size, space, enclosure, grid)
+            if count < 1 or start + cross < space:
+                ok = False
+        if ok:
+            return outer
+        outer = Box(outer.left, outer.bottom, outer.right + grid, outer.top + grid)
+    raise ParameterError(f"no ring size near {to_um(outer.width):g} um keeps the contact space "
+                         f"at its corners")
