@@ -1,0 +1,48 @@
+# santile
+
+santile is a Python library of analog layout primitives for the IHP SG13G2 process
+(1.2 V sg13_lv devices), and of the blocks built from them. Each primitive is a function of
+its sizes that draws a KLayout cell from the kit's SG13_dev PCells, beside an xschem
+schematic and symbol drawn apart from the layout, so that LVS compares two independent
+views. The first block is IDAC6, a 6-bit binary-weighted PMOS current-steering DAC of
+64 uA full scale into 5 kOhm and 1 pF.
+
+What is built so far:
+
+| Cell | What it is |
+|---|---|
+| idac6_unit | one unit site of the IDAC6 array (source M1 1.2/2.5 um, cascode M2 2.4/2.0 um) inside its own ntap and ptap rings |
+| guard_ring_ptap | a ptap guard ring on VSS around an 8 by 4 um inside |
+| guard_ring_ntap | an ntap guard ring in its NWell on VDD around an 8 by 4 um inside |
+
+The sizes are argued in doc/unit_sizing.rst, and doc/design_review.rst lists the findings
+of the plan's reviews with what covers each. The parts of the specification that are not
+built or not met stand in signoff/pending.
+
+## Set-up
+
+Two commands, from the repository's root:
+
+    make signoff    # builds every layout and netlist, runs the own ring check and the sign-off
+    make test       # runs the tests
+
+`bash .ci/run` installs the Python package and pytest, then runs both.
+
+The sign-off is `signoff run signoff/idac6.toml`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list; it is not a sign-off.
+
+## What the machine must have
+
+| Tool | Used for |
+|---|---|
+| KLayout 0.30, run as `klayout -zz -r` | drawing the layouts with the kit's PCells |
+| xschem | netlisting the schematics, with the kit's xschemrc |
+| ngspice 45 | the benches and the hand-calculation decks |
+| Magic and Netgen | extraction and LVS inside the sign-off |
+| the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | PCells, layers, rules, models, symbols |
+| `signoff` | the project's sign-off command |
+| Python 3.10 or newer with pip, GNU make 4.3 or newer, patch | the package, the build and the planted faults |
+
+The Python package needs `klayout` (the KLayout module from PyPI), which pip installs with
+it; the tests need `pytest`.
