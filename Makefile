@@ -25,7 +25,7 @@ $(GDS) &: $(SOURCES)
 netlist: $(NETLISTS)
 
 # xschem's exit code is not a verdict; the netlist file and its .subckt line are
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	rm -f $@
 	-xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
