@@ -32,8 +32,9 @@ def main(out):
         print(f"wrote {out / (cell.name + '.gds')}")
 
 
-try:
-    main(globals().get("out", "build/gds"))
-except Exception:
-    traceback.print_exc()
-    sys.exit(1)
+if __name__ == "__main__":
+    try:
+        main(globals().get("out", "build/gds"))
+    except Exception:
+        traceback.print_exc()
+        sys.exit(1)

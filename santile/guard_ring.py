@@ -55,7 +55,7 @@ def plan_ring(kit, kind, around, width_um=None, clearance_um=None, inner_um=None
                     f"{name} = {to_um(have):g} um is smaller than the {to_um(need):g} um it must "
                     f"hold (the region it surrounds and {to_um(clearance):g} um of clearance "
                     f"on each side)")
-        cx, cy = needed.center
+        cx, cy = (geometry.snap_down(value, grid) for value in needed.center)
         half_w = geometry.snap_up(to_dbu(inner_w) // 2, grid)
         half_h = geometry.snap_up(to_dbu(inner_h) // 2, grid)
         inner = Box(cx - half_w, cy - half_h, cx + half_w, cy + half_h)
@@ -85,21 +85,31 @@ def ring_clearance(kit, kind):
 
 
 def corner_safe(kit, outer, width, grid):
-    """Grow the ring until the contact rows of abutting bars keep the contact space at the corners.
+    """Grow the ring until the contact arrays of abutting bars keep their space at the corners.
 
     Each bar gets its own centred contact array from the PCell, so the end of a side bar and
     the row of a full-width bar meet at the corner; the outer size steps by one grid unit
-    until both gaps meet Cnt_b.
+    until both gaps meet Cnt_b, or Cnt_b1 where either array is spaced that way.
     """
     size = to_dbu(kit.rule("Cnt_a"))
     space = to_dbu(kit.rule("Cnt_b"))
+    big_space = to_dbu(kit.rule("Cnt_b1"))
+    big_count = int(kit.rule("Cnt_b1_nr"))
     enclosure = to_dbu(kit.rule("Cnt_c"))
+
+    def row(length, across):
+        return geometry.contact_array(length, across, size, space, big_space, big_count,
+                                      enclosure, grid)
+
     for _ in range(200):
-        _, cross = geometry.contact_row(width, size, space, enclosure, grid)
         ok = True
-        for length in (outer.height - 2 * width, outer.width - 2 * width):
-            count, start = geometry.contact_row(length, size, space, enclosure, grid)
-            if count < 1 or start + cross < space:
+        for length, full in ((outer.height - 2 * width, outer.width),
+                             (outer.width - 2 * width, outer.height)):
+            count, start = row(length, width)
+            _, cross = row(width, full)
+            wide = row(length, width) != geometry.contact_row(length, size, space, enclosure, grid) \
+                or row(width, full) != geometry.contact_row(width, size, space, enclosure, grid)
+            if count < 1 or start + cross < (big_space if wide else space):
                 ok = False
         if ok:
             return outer

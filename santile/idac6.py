@@ -2,6 +2,7 @@
 
 from santile import guard_ring
 from santile.devices import MosSize, check_mos, place_mos
+from santile.errors import ParameterError
 from santile.geometry import Box, snap_up
 from santile.rings import draw_ring
 
@@ -20,7 +21,8 @@ def unit_site(drawer, name="idac6_site", source=SOURCE, cascode=CASCODE):
     check_mos(kit, source, "M1")
     check_mos(kit, cascode, "M2")
     if cascode.w < source.w:
-        raise ValueError(f"M2 w = {cascode.w:g} um must be at least M1 w = {source.w:g} um")
+        raise ParameterError(f"M2 w = {cascode.w:g} um is under M1 w = {source.w:g} um; the "
+                             f"cascode must be at least as wide as the source device")
     rule = drawer.rule
     grid = drawer.grid
     cell = drawer.layout.create_cell(name)

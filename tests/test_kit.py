@@ -63,9 +63,12 @@ def test_kit_not_installed(monkeypatch, tmp_path):
         kits.Kit(NAME)
 
 
-def test_kit_lacks_files(tmp_path):
-    with pytest.raises(KitError, match="lacks"):
-        kits.Kit(NAME, root=tmp_path)
+@pytest.mark.parametrize("key", ["tech_json", "layer_map", "layer_properties"])
+def test_kit_lacks_file(fake_root, key):
+    path = fake_root / PATHS[key]
+    path.unlink()
+    with pytest.raises(KitError, match=f"lacks .*{path.name}"):
+        kits.Kit(NAME, root=fake_root)
 
 
 def test_copied_kit_reads(fake_root):

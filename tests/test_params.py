@@ -4,7 +4,7 @@ import pytest
 
 from santile.devices import MosSize, check_mos
 from santile.errors import ParameterError
-from santile.geometry import Box, contact_row, to_dbu, to_um
+from santile.geometry import Box, contact_row, to_dbu
 from santile.guard_ring import plan_ring, ring_clearance
 
 GOOD = {"kind": "nmos", "w": 1.0, "l": 0.5, "ng": 1}
@@ -125,9 +125,6 @@ def test_ring_inner_at_limit(kit):
     assert inside(plan).contains(AROUND.enlarged(500))
 
 
-@pytest.mark.xfail(strict=True, reason="plan_ring centres an inner size on the region's centre "
-                   "without snapping it, so a region an odd number of grid steps wide puts "
-                   "the ring off the 5 nm grid")
 def test_ring_inner_stays_on_grid(kit):
     plan = plan_ring(kit, "ptap", Box(0, 0, 1005, 1005), inner_um=(3.0, 3.0))
     edges = [edge for bar in plan.bars for edge in (bar.left, bar.bottom, bar.right, bar.top)]
@@ -171,9 +168,6 @@ def tap_row(kit, length, across):
     return contact_row(length, size, space, enclosure, grid)
 
 
-@pytest.mark.xfail(strict=True, reason="plan_ring keeps the corner contact space with Cnt_b rows "
-                   "only, but the tap PCell spaces arrays of 4 or more contacts each way by "
-                   "Cnt_b1, so a 2.5 um ring gets corner contacts 0.17 um apart, under Cnt_b")
 def test_wide_ring_corner_contact_space(kit):
     space = to_dbu(kit.rule("Cnt_b"))
     plan = plan_ring(kit, "ptap", Box(0, 0, 0, 0), width_um=2.5)

@@ -1,7 +1,9 @@
 import klayout.db as db
 import pytest
 
+from santile import kit as kits
 from santile.checks.ring import check_ring, main
+from santile.errors import KitError
 
 OUTER = db.Box(0, 0, 3000, 3000)
 INNER = db.Box(780, 780, 2220, 2220)
@@ -64,6 +66,7 @@ def metal_in_two(shapes):
 
 
 def contact_off_diffusion(shapes):
+    shapes["Metal1"].insert(db.Box(780, 1400, 1560, 1560))
     shapes["Cont"].insert(db.Box(1400, 1400, 1560, 1560))
 
 
@@ -126,3 +129,10 @@ def test_main_exit_codes(ring_gds, capsys):
     assert main([good, "ring", "ntap", "VSS"]) == 1
     assert "FAIL" in capsys.readouterr().out
     assert main([good, "other", "ntap", "VDD"]) == 2
+
+
+def test_main_without_kit(ring_gds, monkeypatch):
+    good = str(ring_gds())
+    monkeypatch.delenv("PDK_ROOT")
+    kits.load.cache_clear()
+    assert main([good, "ring", "ptap", "VSS"]) == 2

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from santile import kit as kits
+from santile.errors import KitError
 
 KINDS = ("ptap", "ntap")
 
@@ -114,7 +115,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         problems = check_ring(args.gds, args.cell, args.kind, args.net)
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, KitError) as error:
         print(f"ring {args.cell}: cannot check: {error}")
         return 2
     for problem in problems:
