@@ -30,7 +30,8 @@ Figures in rows S1 to S3 are worked out from the numbers of the plan.
        cell. The fault entry is kept and, when it escapes, is listed as a miss
        with its figures and three recorded sizing attempts. M1 is not
        shortened and the bias margin is not cut to catch it.
-     - benches/rout.sp, which signoff runs at tt, slow and fast, with the
+     - benches/rout.sp, which signoff runs at tt, slow and fast and at the
+       six crossings that signoff/idac6.toml adds as corners, with the
        [[fault]] entry of tests/faults/cascode_min_l.patch
        (fails = "spec:rout"). The entry is expected to escape, and if it does
        it stays on signoff/pending as a listed miss with its figures.
@@ -50,9 +51,11 @@ Figures in rows S1 to S3 are worked out from the numbers of the plan.
        sizing keeps M1 and M2 each 50 mV above saturation and W2 at least W1,
        and holds VBC above the saturation voltage of the bias sink at slow.
      - benches/rout.sp sets X in the deck with a 2 um by 0.13 um unit switch
-       at tt, slow and fast. doc/unit_sizing.rst gives X and the saturation
-       margins of M1 and M2 at the three corners and the four crossings. The
-       sizing study's headroom table and the crossing runs are not built yet.
+       at the three corners and the six crossings of signoff/idac6.toml.
+       doc/unit_sizing.rst gives X and the saturation margins of M1 and M2 at
+       the three corners and four of the crossings. The sizing study's
+       headroom table, and the static and settle benches at the crossings,
+       are not built yet.
    * - R3. The guard-ring fault and LU.a.
      - If the ntap ring is the only well tie of a square 10 by 10 array of
        4.6 um sites, the centre P+ lies 23 um from it and the healthy array
@@ -136,9 +139,12 @@ Figures in rows S1 to S3 are worked out from the numbers of the plan.
      - The static, rout and settle benches run on the extracted macro at each
        crossing against the same limits, before each release and after any
        change to the circuit or the layout.
-     - Not built yet (pending row unbuilt:run:crossings). doc/unit_sizing.rst
-       gives X, the saturation margins and Rout of the unit cell at the
-       crossings, but not INL or settling.
+     - In part. signoff/idac6.toml adds the crossings (ss, 1.08 V, -40 C;
+       ff, 1.08 V, 125 C; slow and fast transistors with the opposite RC
+       extremes; sf and fs) as corners, so every row, rout now and static and
+       settle once built, holds there on the same limits in every CI run. The
+       static and settle benches and the extracted macro are not built yet
+       (pending row unbuilt:run:crossings).
    * - S3. The VBP and VBC bias loop may start only from leakage.
      - If the PMOS copy of IREF that feeds the VBC branch is an ordinary unit
        cell with its cascode on VBC, then once VBC has risen with VDD all the
