@@ -111,11 +111,3 @@ def contact_row(length, size, space, enclosure, grid):
     offset = snap_down((length - used) // 2, grid)
     return count, offset + enclosure
 
-
-def contact_array(length, across, size, space, big_space, big_count, enclosure, grid):
-    """Row along 'length' of a tap's contact array; arrays of big_count or more each way
-    take the wider space big_space, as the kit's PCells draw them (all in nm)."""
-    counts = [contact_row(side, size, space, enclosure, grid)[0] for side in (length, across)]
-    if min(counts) >= big_count:
-        space = big_space
-    return contact_row(length, size, space, enclosure, grid)

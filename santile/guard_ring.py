@@ -97,9 +97,13 @@ def corner_safe(kit, outer, width, grid):
     big_count = int(kit.rule("Cnt_b1_nr"))
     enclosure = to_dbu(kit.rule("Cnt_c"))
 
+    def spacing(length, across):
+        counts = [geometry.contact_row(side, size, space, enclosure, grid)[0]
+                  for side in (length, across)]
+        return big_space if min(counts) >= big_count else space
+
     def row(length, across):
-        return geometry.contact_array(length, across, size, space, big_space, big_count,
-                                      enclosure, grid)
+        return geometry.contact_row(length, size, spacing(length, across), enclosure, grid)
 
     for _ in range(200):
         ok = True
@@ -107,9 +111,8 @@ def corner_safe(kit, outer, width, grid):
                              (outer.width - 2 * width, outer.height)):
             count, start = row(length, width)
             _, cross = row(width, full)
-            wide = row(length, width) != geometry.contact_row(length, size, space, enclosure, grid) \
-                or row(width, full) != geometry.contact_row(width, size, space, enclosure, grid)
-            if count < 1 or start + cross < (big_space if wide else space):
+            least = max(spacing(length, width), spacing(width, full))
+            if count < 1 or start + cross < least:
                 ok = False
         if ok:
             return outer

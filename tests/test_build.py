@@ -42,6 +42,17 @@ def test_sound_cells_are_written(tmp_path):
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["idac6_unit.gds", "ring.gds"]
 
 
+def test_nmos_is_placed(tmp_path):
+    result = build(tmp_path, ["from santile.devices import place_mos",
+                              "cell = drawer.layout.create_cell('pair')",
+                              "device = place_mos(drawer, cell, MosSize('nmos', 1.0, 0.5), 0, 0)",
+                              "print('SOURCE', device.source.top, 'DRAIN', device.drain.top)",
+                              "return [cell]"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    words = result.stdout.split()
+    assert float(words[words.index("SOURCE") + 1]) > float(words[words.index("DRAIN") + 1])
+
+
 @pytest.mark.parametrize("body, words", [
     pytest.param("return [idac6.unit_cell(drawer, source=MosSize('pmos', 1.2, 0.125))[0]]",
                  ["M1 l", "minimum length of 0.13"], id="source length"),
