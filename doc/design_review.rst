@@ -114,8 +114,9 @@ Figures in rows S1 to S3 are worked out from the numbers of the plan.
        fault aims at the nominal dnl row. CI time is a row of the budget
        table, and one whole run is timed on two cores before a bench lands.
      - The locked specification already names tt as the only corner of the
-       sfdr row. The static and sine benches, the halved-MSB fault and the
-       timed two-core CI run are not built yet and come with the DAC top.
+       sfdr row. The README records a whole CI run timed on two cores for the
+       benches built so far. The static and sine benches and the halved-MSB
+       fault are not built yet and come with the DAC top.
    * - S1. The sine bench as planned cannot see glitches or skew between the
        bit drivers.
      - The plan samples the output only at code ends. If bit 5 switches 2 ns
