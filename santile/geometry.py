@@ -110,4 +110,3 @@ def contact_row(length, size, space, enclosure, grid):
     used = count * (size + space) - space + 2 * enclosure
     offset = snap_down((length - used) // 2, grid)
     return count, offset + enclosure
-
