@@ -7,11 +7,11 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vbp vss 1u
 xref vdd vss vbp vbc vbp idac6_unit
-Vbc vbc vbp -0.28
+Vbc vbc vbp -0.16
 
 * UNIT WITH ITS SWITCH, ON, DRAIN AT FULL SCALE
 xdut vdd vss vbp vbc xs idac6_unit
-XMSW out vss xs vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMSW out vss xs vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 Vout out vss 0.315
 
 * UNIT WITH X HELD AT THE SAME VOLTAGE

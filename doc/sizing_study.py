@@ -15,6 +15,8 @@ from santile import sizing, spice  # noqa: E402
 
 COMMAND = "python3 doc/sizing_study.py"
 FAULT_LENGTH = 0.13
+MONTE_CARLO_SAMPLES = 400
+MONTE_CARLO_SEED = 11
 
 
 def git(*args):
@@ -64,7 +66,7 @@ def worst(outcome, figure):
 
 
 # PAGE
-def page(study, checked, points, rules, mismatch, made, seconds):
+def page(study, checked, points, rules, mismatch, made, seconds, monte_carlo=None):
     out = []
     add = out.append
     chosen = study.attempts["least area"]
@@ -190,6 +192,14 @@ def page(study, checked, points, rules, mismatch, made, seconds):
                    "(%)", "A_VBC expr (1e-3)", "A_VBC .ac (1e-3)", "(%)", "A_VBP expr",
                    "A_VBP .ac", "(%)"], rows))
 
+    if chosen and monte_carlo is not None:
+        add("Unit sigma by Monte Carlo\n-------------------------\n")
+        add(f"A second simulation of the chosen M1 alone ({size(chosen.unit.source)} um at 1 uA, "
+            f"tt, drain at 0.9 V, gate from a mismatch-free copy on the reference current) over "
+            f"{MONTE_CARLO_SAMPLES} samples of the kit's mismatch models with seed "
+            f"{MONTE_CARLO_SEED} gives a sigma of {monte_carlo * 100:.3f} % against "
+            f"{chosen.sigma * 100:.3f} % by hand.\n")
+
     add("Minimum-length cascode\n----------------------\n")
     add(f"The planted fault draws M2 at L = {FAULT_LENGTH:g} um and keeps every other size and "
         f"the VBC offset. Rout of each attempt and of its fault copy, from .ac of the unit in "
@@ -241,7 +251,14 @@ def main():
         folder = out / "checked" / name.replace(" ", "_")
         checked[name] = sizing.evaluate(units, points, folder, rules, mismatch, args.workers,
                                         checked=True)
-    text = page(study, checked, points, rules, mismatch, made, time.monotonic() - start)
+    monte_carlo = None
+    chosen = study.attempts["least area"]
+    if chosen:
+        typical = next(point for point in points if rules.typical in point.names)
+        monte_carlo = sizing.monte_carlo_sigma(chosen.unit.source, typical, out / "monte_carlo",
+                                               MONTE_CARLO_SAMPLES, MONTE_CARLO_SEED)
+    text = page(study, checked, points, rules, mismatch, made, time.monotonic() - start,
+                monte_carlo)
     Path(args.page).write_text(text)
     print(f"wrote {args.page}")
 

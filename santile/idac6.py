@@ -7,10 +7,10 @@ from santile.geometry import Box, snap_up
 from santile.rings import draw_ring
 
 # UNIT SIZES
-SOURCE = MosSize("pmos", w=1.2, l=2.5)      # M1, gate on VBP
-CASCODE = MosSize("pmos", w=2.4, l=2.0)     # M2, gate on VBC
-SWITCH = MosSize("pmos", w=2.0, l=0.13)     # unit switch, NWell on VDD, on with its gate at VSS
-VBC_OFFSET = 0.28                           # VBC under VBP, V
+SOURCE = MosSize("pmos", w=0.7, l=3.0)      # M1, gate on VBP
+CASCODE = MosSize("pmos", w=2.1, l=0.3)     # M2, gate on VBC
+SWITCH = MosSize("pmos", w=4.0, l=0.13)     # unit switch, NWell on VDD, on with its gate at VSS
+VBC_OFFSET = 0.16                           # VBC under VBP, V
 
 GATE_LINE = 300         # VBP and VBC lines on Metal1, nm
 RAIL = 430              # VDD line over the sources, nm

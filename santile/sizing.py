@@ -85,6 +85,27 @@ def unit_sigma(size, gm_over_id, mismatch):
                      + (mismatch.w / size.w) ** 2 + (mismatch.l / size.l) ** 2)
 
 
+def monte_carlo_sigma(size, point, folder, samples=400, seed=11, drain=0.9):
+    """sigma/mean of the drain current of one source device at 1 uA over mismatch samples.
+
+    A mismatch-free copy (mm_ok=0) on the reference current sets the gate, so the spread is
+    the device's own."""
+    if not isinstance(samples, int) or samples < 2:
+        raise ParameterError(f"samples must be a whole number of at least 2, got {samples!r}")
+    netlist = ["Vdd vdd 0 {vdd}", f"Iref g 0 {UNIT_CURRENT:g}",
+               mos("XR", "g", "g", "vdd", "vdd", size) + " mm_ok=0",
+               f"Vd d 0 {drain:g}", mos("XM1", "d", "g", "vdd", "vdd", size)]
+    control = [f"setseed {seed}", f"let samples = {samples}", "let current = vector(samples)",
+               "let index = 0", "while index < samples", "reset", "op",
+               "let current[index] = i(vd)", "let index = index + 1", "end",
+               "let mc_mean = mean(current)",
+               "let mc_sigma = sqrt(mean((current - mc_mean)^2))/mc_mean",
+               "print mc_mean", "print mc_sigma"]
+    values = spice.run(netlist, control, point, folder, ["mc_mean", "mc_sigma"],
+                       title="source device mismatch", library=f"mos_{point.process}_mismatch")
+    return values["mc_sigma"]
+
+
 # SMALL-SIGNAL FIGURES
 def conductance(*values):
     return sum(values)

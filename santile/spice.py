@@ -139,19 +139,21 @@ def points(config=CONFIG, root=None):
 
 
 # RUNS
-def header(point, title):
-    return [f"* {title}", f".lib cornerMOSlv.lib mos_{point.process}", f".temp {point.temp:g}",
+def header(point, title, library=None):
+    library = library or f"mos_{point.process}"
+    return [f"* {title}", f".lib cornerMOSlv.lib {library}", f".temp {point.temp:g}",
             f".param vdd={point.vdd:g}"]
 
 
-def run(netlist, control, point, folder, expect, title="santile run", kit=None):
-    """One ngspice run in its own folder; every name in expect must come back as a number."""
+def run(netlist, control, point, folder, expect, title="santile run", kit=None, library=None):
+    """One ngspice run in its own folder; every name in expect must come back as a number.
+    library names a section of the kit's MOS corner file in place of the point's own."""
     kit = kit or kits.load()
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    lines = [*header(point, title), *netlist, ".control", "set num_threads=1", "set numdgt=10",
+    lines = [*header(point, title, library), *netlist, ".control", "set num_threads=1", "set numdgt=10",
              *control, ".endc", ".end"]
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
     shutil.copy(kit.path("ngspice") / ".spiceinit", folder / ".spiceinit")

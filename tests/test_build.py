@@ -58,7 +58,8 @@ def test_nmos_is_placed(tmp_path):
                  ["M1 l", "minimum length of 0.13"], id="source length"),
     pytest.param("return [idac6.unit_cell(drawer, cascode=MosSize('pmos', 0.145, 2.0))[0]]",
                  ["M2 finger width", "minimum width of 0.15"], id="cascode width"),
-    pytest.param("return [idac6.unit_cell(drawer, cascode=MosSize('pmos', 1.0, 2.0))[0]]",
+    pytest.param("return [idac6.unit_cell(drawer, cascode=MosSize('pmos', "
+                 "round(idac6.SOURCE.w - 0.1, 3), 2.0))[0]]",
                  ["M2 w", "M1 w"], id="cascode narrower than source"),
     pytest.param("return [rings.ring_cell(drawer, 'ring', 'ntap', (0.0, 2.0), 'VDD')]",
                  ["ring inner width", "greater than 0"], id="ring of zero inside"),

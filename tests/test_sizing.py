@@ -205,6 +205,21 @@ def test_expressions_against_ac_at_every_point(tmp_path):
         assert item.measured["vbc"] < 0 < -item.measured["vbp"]
 
 
+def test_unit_sigma_against_monte_carlo(tmp_path):
+    """The hand figure of the chosen source against 400 mismatch samples, within 15 %."""
+    typical = spice.points()[0]
+    item = sizing.sweep([chosen()], [typical], tmp_path / "op")[typical.name][0]
+    hand = sizing.unit_sigma(idac6.SOURCE, item.gm_over_id, sizing.read_mismatch("pmos"))
+    samples = sizing.monte_carlo_sigma(idac6.SOURCE, typical, tmp_path / "mc", 400, 11)
+    assert samples == pytest.approx(hand, rel=0.15)
+
+
+@pytest.mark.parametrize("samples", [1, 0, 2.5])
+def test_monte_carlo_refuses_too_few_samples(tmp_path, samples):
+    with pytest.raises(ParameterError, match="samples"):
+        sizing.monte_carlo_sigma(idac6.SOURCE, spice.points()[0], tmp_path, samples)
+
+
 # CHOSEN SIZES EVERYWHERE
 def test_bench_uses_the_chosen_switch_and_offset():
     deck = (ROOT / "benches" / "rout.sp").read_text()
@@ -220,3 +235,8 @@ def test_schematic_uses_the_chosen_sizes():
         block = re.search(rf"name={name}\nl=(\S+)u\nw=(\S+)u\n", text)
         assert (float(block.group(2)), float(block.group(1))) == (size.w, size.l), name
 
+
+
+def test_study_page_names_the_chosen_cell():
+    text = (ROOT / "doc" / "sizing_study.rst").read_text()
+    assert f".. chosen: {chosen().describe()}\n" in text

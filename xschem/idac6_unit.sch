@@ -6,16 +6,16 @@ S {}
 E {}
 T {IDAC6 unit cell: source M1 on VBP, cascode M2 on VBC, both bulks on VDD} -160 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M1
-l=2.5u
-w=1.2u
+l=3.0u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -40 0 0 {name=M2
-l=2.0u
-w=2.4u
+l=0.3u
+w=2.1u
 ng=1
 m=1
 model=sg13_lv_pmos
