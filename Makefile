@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard santile/*.py)
 
-.PHONY: all layout netlist rings signoff test clean
+.PHONY: all layout netlist rings signoff test sizing clean
 
 all: layout netlist
 
@@ -42,6 +42,11 @@ signoff: layout netlist rings
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the unit-cell sizing study; not part of CI
+WORKERS ?= 2
+sizing:
+	$(PYTHON) doc/sizing_study.py --workers $(WORKERS)
 
 clean:
 	rm -rf build

@@ -33,11 +33,11 @@ Figures in rows S1 to S3 are worked out from the numbers of the plan.
      - benches/rout.sp, which signoff runs at tt, slow and fast and at the
        six crossings that signoff/idac6.toml adds as corners, with the
        [[fault]] entry of tests/faults/cascode_min_l.patch
-       (fails = "spec:rout"). The entry is expected to escape, and if it does
-       it stays on signoff/pending as a listed miss with its figures.
-       doc/unit_sizing.rst gives Rout with M2 at 0.13 um at seven points. The
-       sizing study in code (santile/sizing.py) and its fault table are not
-       built yet.
+       (fails = "spec:rout"). The sizing study (doc/sizing_study.py, page
+       doc/sizing_study.rst) sets L2 by the rule and gives Rout with M2 at
+       0.13 um beside three attempts at every point. The fault escapes all
+       three and the fault run on the extracted cell, so it stays on
+       signoff/pending as a listed miss with those figures.
    * - R2. Node X sits at 0.5 to 0.65 V rather than 0.45 V, and M2 leaves
        saturation at the cold crossing.
      - A 0.5 um by 0.13 um unit switch with its NWell on VDD lifts X to
@@ -50,12 +50,13 @@ Figures in rows S1 to S3 are worked out from the numbers of the plan.
        least 2 um by 0.13 um, or each bit's switch NWell is tied to X. The
        sizing keeps M1 and M2 each 50 mV above saturation and W2 at least W1,
        and holds VBC above the saturation voltage of the bias sink at slow.
-     - benches/rout.sp sets X in the deck with a 2 um by 0.13 um unit switch
-       at the three corners and the six crossings of signoff/idac6.toml.
-       doc/unit_sizing.rst gives X and the saturation margins of M1 and M2 at
-       the three corners and four of the crossings. The sizing study's
-       headroom table, and the static and settle benches at the crossings,
-       are not built yet.
+     - The sizing study simulates X at every point and keeps M1 and M2 each
+       50 mV above saturation, W2 at least W1 and VBC above the sink's
+       saturation voltage at slow; its table gives X and every margin of the
+       chosen cell (a 4 um by 0.13 um unit switch, X at most 571 mV).
+       benches/rout.sp sets X in the deck with the same switch at the three
+       corners and the six crossings of signoff/idac6.toml. The static and
+       settle benches at the crossings are not built yet.
    * - R3. The guard-ring fault and LU.a.
      - If the ntap ring is the only well tie of a square 10 by 10 array of
        4.6 um sites, the centre P+ lies 23 um from it and the healthy array
@@ -86,10 +87,14 @@ Figures in rows S1 to S3 are worked out from the numbers of the plan.
        of M2. Open and shorted elements are coded as their limits. Two-point
        steps are 5 mV or less, and operating points are taken in circuit with
        the switch in place.
-     - Not built yet. The sizing study in code (santile/sizing.py), its
-       expression tests against a nodal solve with an open R_F case, and the
-       comparison of each row with ngspice at each corner come with the
-       sizing work.
+     - santile/expressions.py codes every row of "Generalized Gain and
+       Impedance Expressions for Single-Transistor Amplifiers", with each
+       open or shorted combination it accepts as its own form (the others
+       are refused by name), and
+       tests/test_expressions.py holds each against a nodal solve, with
+       R_F open and R_S = 0 cases. tests/test_sizing.py holds Rout, the VBC
+       gain and the chained VBP gain against ngspice .ac of the same circuit
+       within 5 % at every point, with operating points taken in circuit.
    * - R5. Plain inverter pairs break before make on one edge.
      - When the first inverter drives the OUTP gate and the second drives the
        OUTN gate, a falling D turns one switch off an inverter delay before

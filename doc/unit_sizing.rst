@@ -1,11 +1,13 @@
-IDAC6 unit cell: sizes from a hand calculation
-==============================================
+IDAC6 unit cell: sizes
+======================
 
 The unit cell is a PMOS source device M1 (gate on VBP) under a PMOS cascode M2 (gate on
-VBC), both with their bulk on VDD, carrying one LSB of 1 uA. The sizes below come from a
-hand calculation backed by single operating points of the kit's models. The sizing study
-in code, which searches the sizes at every corner and crossing, is not built yet and will
-replace this note.
+VBC), both with their bulk on VDD, carrying one LSB of 1 uA. Each unit feeds a PMOS switch
+of the bit's switch pair, whose NWell is on VDD. The sizes come from the sizing study,
+``python3 doc/sizing_study.py``, which searches a grid of sizes with every unit in circuit
+at the three corners and four device crossings of signoff/idac6.toml and writes
+doc/sizing_study.rst. That page holds every table; this note gives the choice and the
+reasons.
 
 .. list-table:: Chosen sizes
    :header-rows: 1
@@ -13,153 +15,115 @@ replace this note.
    * - Device
      - W (um)
      - L (um)
-     - Reason
-   * - M1
-     - 1.2
-     - 2.5
-     - unit sigma 1.17 % at 3.0 um2, with M1 and M2 each 50 mV or more above saturation
-   * - M2
-     - 2.4
-     - 2.0
-     - at least 250 MOhm at every corner and crossing, W2 at least W1, and a lower
-       saturation voltage than W2 = W1 would give
+     - Set by
+   * - M1, source
+     - 0.7
+     - 3.0
+     - least area for a unit sigma of 1.2 % at tt that leaves a feasible cell
+   * - M2, cascode
+     - 2.1
+     - 0.3
+     - L2 the shortest on the grid that gives 250 MOhm (five times the rout row) at every
+       point; W2 three times W1, for the widest least margin
+   * - unit switch
+     - 4.0
+     - 0.13
+     - the widest least margin; it keeps X at 571 mV at ss, 1.08 V, -40 C
+   * - VBC
+     - 160 mV under VBP
+     -
+     - splits the headroom between M1 and M2 for the widest least margin
 
-Unit sigma
-----------
+The layout generator (santile/idac6.py), the schematic (xschem/idac6_unit.sch) and the rout
+bench (benches/rout.sp) carry these values, and tests/test_sizing.py holds all three to the
+study page.
 
-The relative mismatch of a unit current is taken as
+How the study chooses
+---------------------
 
-    sigma(I)/I = sqrt( (gm/ID x sigma_VT)^2 + sigma_beta^2 + (sigma_W/W)^2 + (sigma_L/L)^2 )
+Each M1 size on the grid is first screened at tt for its unit sigma. The unit sigma is
 
-with the kit's mismatch parameters for sg13_lv_pmos: sigma_VT = 2.2 mV um / sqrt(WL),
-sigma_beta = 0.33 % um / sqrt(WL), and absolute width and length deviations of 4 nm and
-2 nm. The gm/ID of M1 at 1 uA comes from an ngspice DC sweep at tt with the drain at 0.6 V
-(doc/handcalc/gm_over_id.sp). For M1 at 1.2 by 2.5 um:
+    sigma(I)/I = sqrt( (gm/ID x A_VT)^2 / WL + A_beta^2 / WL + (dW/W)^2 + (dL/L)^2 )
+
+with the kit's mismatch parameters for sg13_lv_pmos, read from its mismatch library
+(A_VT 2.2 mV um, A_beta 0.33 % um, dW 4 nm, dL 2 nm), and gm/ID of M1 from its operating
+point in circuit. The least-area M1 that passes at each length, and every smaller one that
+passes, is then judged with every completion of the grid (W2, L2, switch width and VBC
+offset) at every point. A completion must keep M1 and M2 each 50 mV above their saturation
+voltage, give at least 250 MOhm, keep W2 at least W1, and hold VBC above the saturation
+voltage of the bias-branch sink at slow. That sink is assumed to be an sg13_lv_nmos of 2 by
+1 um at 1 uA until the bias cell is drawn.
+
+The three smallest M1 sizes that pass the sigma screen (0.5 by 3.5, 0.5 by 4 and 0.4 by
+5 um) have no feasible completion. Their saturation voltage at slow leaves M2 under its
+margin, or forces L2 so short that Rout falls under 250 MOhm at slow and at ss, 1.08 V,
+-40 C. The next, 0.7 by 3.0 um (2.1 um2), has 33 feasible completions of 1792.
+
+Output resistance is the resistance looking into the drain of M2 with R_S the output
+resistance of M1, R_G = 0 and R_F open, from the table "Expressions for MOS Transistors"
+in "Generalized Gain and Impedance Expressions for Single-Transistor Amplifiers"
+(santile/expressions.py). The drain and source junctions to the well are added as
+conductances at S and X. On the first cell (M1 1.2 by 2.5 um, M2 2.4 by 2.0 um) at ff,
+1.08 V, 125 C, the drain junction of M2 carried a quarter of the output conductance, and the
+expression of the channel alone read 1370 MOhm against 997 MOhm from .ac, and 1010 MOhm
+with the junctions (an exploratory run of that cell, whose deck was not kept). That explains
+the 37 % gap at the hot points that the first hand check left open.
+
+Figures of the chosen cell
+--------------------------
+
+From doc/sizing_study.rst (the study's run at the commit named on that page):
 
 .. list-table::
    :header-rows: 1
 
-   * - Term
+   * - Figure
      - Value
-   * - gm/ID
-     - 8.68 /V
-   * - gm/ID x sigma_VT
-     - 8.68 x 2.2 mV / sqrt(3.0) = 1.10 %
-   * - sigma_beta
-     - 0.33 % / sqrt(3.0) = 0.19 %
-   * - sigma_W / W
-     - 4 nm / 1.2 um = 0.33 %
-   * - sigma_L / L
-     - 2 nm / 2.5 um = 0.08 %
-   * - sigma(I)/I
-     - 1.17 %
+     - Where
+   * - unit sigma by hand, gm/ID of M1 6.30 /V
+     - 1.139 %
+     - tt
+   * - least M1 margin
+     - 76 mV
+     - ff, 1.08 V, 125 C
+   * - least M2 margin
+     - 72 mV
+     - slow
+   * - VBC above the sink's saturation voltage
+     - 79 mV
+     - slow
+   * - least Rout (expression and .ac)
+     - 328 and 327 MOhm
+     - ss, 1.08 V, -40 C
 
-The same sweep gives, for sizes at or under 1.2 %, 1.15 % at 0.7 by 3.0 um (2.1 um2),
-1.11 % at 0.8 by 3.0 um (2.4 um2) and 1.04 % at 1.0 by 3.0 um (3.0 um2). These smaller or
-equal areas are long devices in strong inversion (gm/ID of 6.4 to 7.4 /V). Their saturation
-voltage reaches 0.28 V at the slow corner, and with a 1.0 by 3.0 um M1 and a 2.0 by 1.5 um
-M2 the cascode kept only 12 mV above saturation at slow and 1 mV at ss, 1.08 V, -40 C.
-That came from an exploratory run of the set-up below with VBC 0.30 V under VBP, whose
-script was not kept. Of the five M1 sizes tried that way, 1.2 by 2.5 um is the least
-area that kept both margins.
+The expressions for Rout, the gain from VBC to the output and the gain from VBP to the
+output agree with a direct ngspice .ac of the same circuit within 0.7 % at every point, and
+tests/test_sizing.py holds them within 5 % in every CI run. The rout bench on the extracted
+cell gives the same least figure, 327 MOhm at ss_cold, in ``signoff run
+signoff/idac6.toml``.
 
-A second simulation checks the hand figure: 400 Monte Carlo samples of M1 alone at
-1 uA, tt, drain at 0.6 V, with the kit's mismatch models and seed 11
-(doc/handcalc/unit_sigma.sp), give a sigma of 1.11 % against 1.17 % by hand.
-
-Cascode length and width
-------------------------
-
-L2 is set by the rule that the cell gives at least 250 MOhm, five times the output
-resistance row, at every corner and crossing. W2 is twice W1, which lowers the cascode's
-saturation voltage where the headroom is least (ss, 1.08 V, -40 C).
-
-The check runs the cell in circuit: a diode-connected reference unit carrying 1 uA sets
-VBP, VBC sits 0.28 V below VBP, and a 2 by 0.13 um unit switch with its gate at VSS, its
-NWell on VDD and its drain at the full-scale 315 mV sets node X.
-``bash doc/handcalc/run.sh`` runs doc/handcalc/unit_op.sp at each point, each in its own
-folder under build/handcalc. The hand Rout is ro1 + ro2 + (gm2 + gmb2) ro2 ro1 from the
-operating point, the resistance looking into the drain of M2 with R_S = ro1. The last
-column is the rout bench on the extracted cell (``signoff run signoff/idac6.toml``, spec
-values of this commit).
-
-.. list-table:: Seven-point check
-   :header-rows: 1
-
-   * - Point
-     - X (mV)
-     - M1 margin (mV)
-     - M2 margin (mV)
-     - gm/ID of M1 (/V)
-     - Hand Rout (MOhm)
-     - Bench Rout (MOhm)
-   * - tt, 1.2 V, 27 C
-     - 503
-     - 101
-     - 226
-     - 8.60
-     - 1603
-     - 1598
-   * - ss, 1.08 V, 125 C (slow)
-     - 483
-     - 67
-     - 75
-     - 7.08
-     - 629
-     - 552
-   * - ff, 1.32 V, -40 C (fast)
-     - 504
-     - 124
-     - 382
-     - 9.99
-     - 2166
-     - 2149
-   * - ss, 1.08 V, -40 C
-     - 591
-     - 123
-     - 51
-     - 9.89
-     - 486
-     - 486
-   * - ff, 1.08 V, 125 C
-     - 373
-     - 69
-     - 193
-     - 7.29
-     - 1370
-     - 1003
-   * - sf, 1.2 V, 27 C
-     - 475
-     - 101
-     - 256
-     - 8.65
-     - 1760
-     - 1750
-   * - fs, 1.2 V, 27 C
-     - 534
-     - 101
-     - 194
-     - 8.56
-     - 1429
-     - 1427
-
-The least figure is 486 MOhm at ss, 1.08 V, -40 C, so the rule holds with twice its
-margin. At the two hot points the hand figure lies 14 % (slow) and 37 % (ff, 1.08 V,
-125 C) above the bench. The expression holds only the channel, and at 125 C the drain
-junctions add a conductance at X that the .ac includes. This has not been checked further,
-and the sizing study must account for it before it compares the expressions with .ac.
-
-The least margin is the cascode's 51 mV at ss, 1.08 V, -40 C, where X is highest, and
-M1's 67 mV at slow. The VBC offset of 0.28 V splits the headroom between the two, and the
-bias branch that replaces this testbench source must hold a similar split.
+The unit sigma is compared once with a second simulation: 400 Monte Carlo samples of M1
+alone at 1 uA and tt, with the kit's mismatch models and seed 11, give 1.07 % against
+1.14 % by hand (santile.sizing.monte_carlo_sigma, run by the study and by
+tests/test_sizing.py, which holds the two within 15 %).
 
 Minimum-length cascode
 ----------------------
 
-With M2 at L = 0.13 um (the planted fault tests/faults/cascode_min_l.patch) the same bench
-gives 319 MOhm at tt, 264 at slow, 288 at fast, 184 at ss, 1.08 V, -40 C, 365 at ff,
-1.08 V, 125 C, 335 at sf and 297 at fs (``signoff run signoff/idac6.toml``, the fault's
-own run under build/signoff/idac6/faults/cascode_min_l, and ``signoff sim`` of the rout
-bench on a patched copy for the corner list). Every figure is above the 50 MOhm row, so
-the fault escapes, as the design review of the plan foresaw in R1. It stays on the
-pending list with these figures.
+With M2 at L = 0.13 um (the planted fault tests/faults/cascode_min_l.patch) the chosen cell
+keeps 103 MOhm at ss, 1.08 V, -40 C and more elsewhere, so the fault escapes the rout row,
+as design review R1 foresaw. The study records two further attempts that meet every rule
+(widest swing and most Rout), and the fault escapes both, with least figures of 79 and
+165 MOhm. The fault stays on signoff/pending with these figures, and the cell is not
+weakened to catch it.
+
+What remains open
+-----------------
+
+- VBC is a testbench source 160 mV under VBP. The bias branch that replaces it must hold
+  that offset at every corner within the margins above, and its sink must be no worse than
+  the one assumed here.
+- The margins are for the drain of the unit at the full-scale 315 mV. The static bench must
+  show that INL holds where the switch leaves saturation.
+- The study treats the crossings ss_rc_fast and ff_rc_slow as slow and fast, since they
+  differ only in resistor and capacitor corners, which no device of the unit circuit uses.

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import re
 from pathlib import Path
@@ -172,6 +173,46 @@ def test_pick_skips_units_with_misses():
     assert sizing.pick(study, "least area") is large
     large.misses = ["Rout 100 MOhm at slow"]
     assert sizing.pick(study, "least area") is None
+
+
+# SEARCH
+def test_search_on_a_grid_of_one(tmp_path):
+    grid = sizing.Grid(source_widths=(idac6.SOURCE.w,), source_lengths=(idac6.SOURCE.l,),
+                       cascode_ratios=(idac6.CASCODE.w / idac6.SOURCE.w,),
+                       cascode_lengths=(idac6.CASCODE.l,), switches=(idac6.SWITCH.w,),
+                       offsets=(idac6.VBC_OFFSET,))
+    study = sizing.search(spice.points(), tmp_path, grid, workers=2, log=lambda text: None)
+    for name in sizing.ATTEMPTS:
+        assert study.attempts[name].unit == chosen()
+    assert not study.capped
+
+
+def test_search_with_no_source_meeting_sigma_fails(tmp_path):
+    grid = sizing.Grid(source_widths=(0.4,), source_lengths=(1.0,), cascode_ratios=(1.0,),
+                       cascode_lengths=(1.0,), switches=(2.0,), offsets=(0.2,))
+    with pytest.raises(ParameterError, match="no source size on the grid"):
+        sizing.search(spice.points(), tmp_path, grid, workers=2, log=lambda text: None)
+
+
+def test_search_needs_the_typical_point(tmp_path):
+    slow = [point for point in spice.points() if point.name == "slow"]
+    with pytest.raises(ParameterError, match="'tt'"):
+        sizing.search(slow, tmp_path, workers=2, log=lambda text: None)
+
+
+def study_page():
+    spec = importlib.util.spec_from_file_location("sizing_study", ROOT / "doc" / "sizing_study.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("order", [("tt", "slow"), ("slow", "tt")])
+def test_page_names_the_worst_point_in_both_orders(order):
+    margins = {"tt": 0.2, "slow": 0.06}
+    item = Outcome(GOOD, {name: figures(m2=margins[name]) for name in order}, 0.01, [])
+    value, where = study_page().worst(item, lambda f: f.m2.margin)
+    assert (value, where) == (pytest.approx(0.06), "slow")
 
 
 # EXPRESSIONS IN CIRCUIT

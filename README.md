@@ -11,13 +11,17 @@ What is built so far:
 
 | Cell | What it is |
 |---|---|
-| idac6_unit | one unit site of the IDAC6 array (source M1 1.2/2.5 um, cascode M2 2.4/2.0 um) inside its own ntap and ptap rings |
+| idac6_unit | one unit site of the IDAC6 array (source M1 0.7/3.0 um, cascode M2 2.1/0.3 um) inside its own ntap and ptap rings |
 | guard_ring_ptap | a ptap guard ring on VSS around an 8 by 4 um inside |
 | guard_ring_ntap | an ntap guard ring in its NWell on VDD around an 8 by 4 um inside |
 
-The sizes are argued in doc/unit_sizing.rst, and doc/design_review.rst lists the findings
-of the plan's reviews with what covers each. The parts of the specification that are not
-built or not met stand in signoff/pending.
+The unit sizes come from the sizing study, which judges a grid of sizes in circuit at every
+corner and crossing with the single-transistor expressions of santile/expressions.py and
+operating points from ngspice (santile/spice.py, santile/sizing.py). `make sizing WORKERS=6`
+runs it (12 minutes on six cores) and writes doc/sizing_study.rst; doc/unit_sizing.rst gives
+the choice and its reasons. doc/design_review.rst lists the findings of the plan's reviews
+with what covers each. The parts of the specification that are not built or not met stand
+in signoff/pending.
 
 ## Set-up
 
@@ -42,10 +46,10 @@ pending list; it is not a sign-off.
 | Magic and Netgen | extraction and LVS inside the sign-off |
 | the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | PCells, layers, rules, models, symbols |
 | `signoff` | the project's sign-off command |
-| Python 3.10 or newer with pip, GNU make 4.3 or newer, patch | the package, the build and the planted faults |
+| Python 3.11 or newer with pip, GNU make 4.3 or newer, patch | the package, the build and the planted faults |
 
-The Python package needs `klayout` (the KLayout module from PyPI), which pip installs with
-it; the tests need `pytest`.
+The Python package needs `klayout` (the KLayout module from PyPI) and `numpy`, which pip
+installs with it; the tests need `pytest`.
 
 ## CI time
 
