@@ -4,7 +4,7 @@ IDAC6 unit cell: sizing study
 .. Written by doc/sizing_study.py; change the script and run it again, not this page.
 .. chosen: M1 0.7/3, M2 2.1/0.3, switch 4/0.13, VBC 160 mV under VBP
 
-Every figure on this page comes from one run of ``python3 doc/sizing_study.py`` at commit 0cd53a4, which took 12 minutes. Operating points are ngspice runs of the kit's models, one thread each, with the unit in circuit: a diode-connected reference unit on 1 uA sets VBP, a source sets VBC a fixed offset under VBP, and a unit switch with its gate at VSS and its NWell on VDD carries the unit's current into 5 kOhm held at the full-scale 0.315 V. Node X is simulated, never set.
+Every figure on this page comes from one run of ``python3 doc/sizing_study.py`` at commit 9b157d2, which took 11 minutes. Operating points are ngspice runs of the kit's models, one thread each, with the unit in circuit: a diode-connected reference unit on 1 uA sets VBP, a source sets VBC a fixed offset under VBP, and a unit switch with its gate at VSS and its NWell on VDD carries the unit's current into 5 kOhm held at the full-scale 0.315 V. Node X is simulated, never set.
 
 Rules
 -----
@@ -96,6 +96,11 @@ ff_hot   352     352       76              182             194               5.3
 sf       451     427       79              281             307               6.33      711               709              +0.25  -0.5286            -0.5285           +0.00  -0.03147    -0.03147   +0.00
 fs       510     372       81              219             251               6.28      625               625              +0.06  -0.5126            -0.5126           +0.00  -0.03125    -0.03125   +0.00
 =======  ======  ========  ==============  ==============  ================  ========  ================  ===============  =====  =================  ================  =====  ==========  =========  =====
+
+Unit sigma by Monte Carlo
+-------------------------
+
+A second simulation of the chosen M1 alone (0.7/3 um at 1 uA, tt, drain at 0.9 V, gate from a mismatch-free copy on the reference current) over 400 samples of the kit's mismatch models with seed 11 gives a sigma of 1.072 % against 1.139 % by hand.
 
 Minimum-length cascode
 ----------------------
