@@ -54,6 +54,6 @@ installs with it; the tests need `pytest`.
 ## CI time
 
 One whole `bash .ci/run` on a clean clone, with an empty HOME and on two cores
-(`taskset -c 0,1`), took 50 s at commit 33627d2: 15 s of tests, and the sign-off with its
-three planted faults in about 30 s. It is to be timed again before each change that adds a
-bench; the budget is 60 minutes.
+(`taskset -c 0,1`), took 73 s at commit 203e3c9: 30 s of tests, and the sign-off with its
+three planted faults in about 40 s. It is to be timed again before each change that adds a
+bench; the budget is 60 minutes. The sizing study (`make sizing`) is not part of CI.
