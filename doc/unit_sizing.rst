@@ -100,18 +100,20 @@ The expressions for Rout, the gain from VBC to the output and the gain from VBP 
 output agree with a direct ngspice .ac of the same circuit within 0.7 % at every point, and
 tests/test_sizing.py holds them within 5 % in every CI run. The rout bench on the extracted
 cell gives the same least figure, 327 MOhm at ss_cold, in ``signoff run
-signoff/idac6.toml``.
+signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone of 203e3c9.
 
 The unit sigma is compared once with a second simulation: 400 Monte Carlo samples of M1
 alone at 1 uA and tt, with the kit's mismatch models and seed 11, give 1.07 % against
-1.14 % by hand (santile.sizing.monte_carlo_sigma, run by the study and by
+1.14 % by hand in the study's run named on doc/sizing_study.rst
+(santile.sizing.monte_carlo_sigma, run by the study and by
 tests/test_sizing.py, which holds the two within 15 %).
 
 Minimum-length cascode
 ----------------------
 
 With M2 at L = 0.13 um (the planted fault tests/faults/cascode_min_l.patch) the chosen cell
-keeps 103 MOhm at ss, 1.08 V, -40 C and more elsewhere, so the fault escapes the rout row,
+keeps 103 MOhm at ss, 1.08 V, -40 C and more elsewhere (.ac in the study's run, and the
+fault's own run on the extracted cell in the CI run at 203e3c9), so the fault escapes the rout row,
 as design review R1 foresaw. The study records two further attempts that meet every rule
 (widest swing and most Rout), and the fault escapes both, with least figures of 79 and
 165 MOhm. The fault stays on signoff/pending with these figures, and the cell is not

@@ -18,7 +18,7 @@ What is built so far:
 The unit sizes come from the sizing study, which judges a grid of sizes in circuit at every
 corner and crossing with the single-transistor expressions of santile/expressions.py and
 operating points from ngspice (santile/spice.py, santile/sizing.py). `make sizing WORKERS=6`
-runs it (12 minutes on six cores) and writes doc/sizing_study.rst; doc/unit_sizing.rst gives
+runs it (11 minutes with six workers at 9b157d2) and writes doc/sizing_study.rst; doc/unit_sizing.rst gives
 the choice and its reasons. doc/design_review.rst lists the findings of the plan's reviews
 with what covers each. The parts of the specification that are not built or not met stand
 in signoff/pending.
