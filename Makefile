@@ -18,9 +18,13 @@ all: layout netlist
 
 layout: $(GDS)
 
-# one KLayout run draws every cell
+# one KLayout run draws every cell. The kit's PCell library writes and deletes fixed-name
+# files in the temporary folder, so runs that overlap (planted-fault builds) each get their own.
 $(GDS) &: $(SOURCES)
-	klayout -zz -r santile/build.py -rd out=build/gds
+	@mkdir -p build/tmp
+	tmp=$$(mktemp -d build/tmp/klayout.XXXXXX) && \
+	  TMPDIR=$$PWD/$$tmp klayout -zz -r santile/build.py -rd out=build/gds; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 
 netlist: $(NETLISTS)
 
