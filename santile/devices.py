@@ -86,3 +86,39 @@ def place_mos(drawer, parent, size, left, top):
         raise RuntimeError(f"the {size.kind} PCell drew {len(strips)} Metal1 strips and "
                            f"{len(gates)} gates for ng = {size.ng}")
     return PlacedMos(size, activ, gates, strips)
+
+
+@dataclass
+class PlacedUnit:
+    size: MosSize
+    activ: Box
+    gate: Box           # the gate poly, channel and overhang
+    source: Box         # Metal1 strip
+    drain: Box          # Metal1 strip
+
+
+def place_unit(drawer, parent, size, left, bottom, flip=False):
+    """Put a one-finger device upright, its diffusion's bottom left corner at (left, bottom) nm.
+
+    Upright, the gate runs along y and the width lies along y, with the source strip on the
+    left; flip mirrors the device so that the source strip lies on the right.
+    """
+    import santile.draw as draw
+
+    pya = draw.pya
+    if size.ng != 1:
+        raise ParameterError(f"a unit has one finger, got ng = {size.ng}")
+    cell = drawer.pcell(size.kind, w=f"{size.w:g}u", l=f"{size.l:g}u", ng=1)
+    turn = pya.Trans(pya.Trans.M90, 0, 0) if flip else pya.Trans(0, 0)
+    activ = drawer.extent(cell, "Activ", turn)
+    trans = pya.Trans(left - activ.left, bottom - activ.bottom) * turn
+    drawer.insert(parent, cell, trans)
+
+    activ = drawer.extent(cell, "Activ", trans)
+    strips = sorted(drawer.shapes(cell, "Metal1", trans), key=lambda box: box.left)
+    gates = drawer.shapes(cell, "GatPoly", trans)
+    if len(strips) != 2 or len(gates) != 1:
+        raise RuntimeError(f"the {size.kind} PCell drew {len(strips)} Metal1 strips and "
+                           f"{len(gates)} gates for one finger")
+    source, drain = (strips[1], strips[0]) if flip else (strips[0], strips[1])
+    return PlacedUnit(size, activ, gates[0], source, drain)

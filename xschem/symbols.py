@@ -6,6 +6,12 @@ SYMBOLS = {
                    ("VBP", "left", "in"), ("VBC", "left", "in"), ("X", "right", "out")],
     "guard_ring_ptap": [("VSS", "bottom", "inout")],
     "guard_ring_ntap": [("VDD", "top", "inout")],
+    "current_mirror_1x4": [("VDD", "top", "inout"), ("VSS", "bottom", "inout"),
+                           ("IN", "left", "in"), ("OUT", "right", "out")],
+    "cascoded_mirror_1x4": [("VDD", "top", "inout"), ("VSS", "bottom", "inout"), ("VBC", "left", "in"),
+                            ("IN", "left", "in"), ("OUT", "right", "out")],
+    "matched_pair_n": [("VSS", "bottom", "inout"), ("S", "bottom", "inout"), ("GA", "left", "in"),
+                       ("GB", "left", "in"), ("DA", "right", "out"), ("DB", "right", "out")],
 }
 
 

@@ -1,0 +1,360 @@
+"""Matching primitives: the current mirror, the cascoded mirror and the matched pair.
+
+Each is a stack of device rows from a placer pattern, with Metal2 channels between the
+rows, Metal3 straps at the right edge for nets that use more than one channel, and guard
+rings around. Gates face one channel and the sources and drains the other, so no Metal1
+crosses inside a row.
+"""
+
+from dataclasses import dataclass
+
+from santile import geometry, guard_ring, place, route
+from santile.devices import MosSize, check_mos, place_unit
+from santile.errors import ParameterError
+from santile.geometry import Box, snap_up
+from santile.rings import draw_ring
+
+# SIGNED-OFF INSTANCES
+MIRROR_UNIT = MosSize("pmos", w=0.7, l=5.0)     # 1:4 mirrors, 1 uA a unit
+MIRROR_CASCODE = MosSize("pmos", w=2.1, l=0.3)  # cascode of the 1:4 cascoded mirror
+PAIR_UNIT = MosSize("nmos", w=3.5, l=0.5)       # two units a device, 5 uA a device
+
+TERMINALS = ("D", "G", "S")
+SIDES = ("up", "down")
+
+
+@dataclass(frozen=True)
+class Row:
+    labels: tuple           # one row of a placer pattern
+    size: MosSize
+    nets: dict              # label -> {"D": net, "G": net, "S": net}
+    gates: str = "up"       # the side that the gate contacts face
+    flip: bool = False      # source strip on the right
+    under_drain: bool = False   # each source strip sits under the drain strip of the unit above
+
+
+@dataclass(frozen=True)
+class UnitShape:
+    """Extents of one upright unit in nm, taken from the kit's PCell."""
+    width: int          # diffusion along x
+    height: int         # diffusion along y
+    source: int         # source strip centre from the diffusion's left edge
+    drain: int
+
+
+def unit_shape(drawer, size):
+    cell = drawer.pcell(size.kind, w=f"{size.w:g}u", l=f"{size.l:g}u", ng=1)
+    activ = drawer.extent(cell, "Activ")
+    strips = sorted(drawer.shapes(cell, "Metal1"), key=lambda box: box.left)
+    return UnitShape(activ.width, activ.height, strips[0].center[0] - activ.left,
+                     strips[-1].center[0] - activ.left)
+
+
+def gate_offset(drawer):
+    """Centre of a gate contact beyond the diffusion edge: its Metal1 keeps the Metal1 space
+    to the source and drain strips, which end at that edge."""
+    half = drawer.rule("Cnt_a") // 2
+    clear = max(drawer.rule("M1_b") + drawer.rule("M1_c1"), drawer.rule("Cnt_e"))
+    return snap_up(clear + half, drawer.grid)
+
+
+def gate_reach(drawer):
+    half = drawer.rule("Cnt_a") // 2
+    return gate_offset(drawer) + half + max(drawer.rule("Cnt_d"), drawer.rule("M1_c1"))
+
+
+def facing(row, side):
+    """Terminals of a row that face a side: the gates, or the sources and drains."""
+    if row.gates == side:
+        return ("G",)
+    return ("S", "D")
+
+
+def channel_nets(row, side, local):
+    nets = []
+    for label in row.labels:
+        for terminal in facing(row, side):
+            net = row.nets[label][terminal]
+            if net not in local and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def check_rows(kit, rows, local):
+    if not rows:
+        raise ParameterError("a primitive needs at least one row")
+    columns = len(rows[0].labels)
+    for index, row in enumerate(rows):
+        check_mos(kit, row.size, f"row {index + 1}")
+        if row.gates not in SIDES:
+            raise ParameterError(f"row {index + 1}: gates must face 'up' or 'down', got {row.gates!r}")
+        if len(row.labels) != columns:
+            raise ParameterError(f"row {index + 1} has {len(row.labels)} sites, row 1 has {columns}")
+        if row.under_drain and index == 0:
+            raise ParameterError("the first row has no row above to sit under")
+        for label in row.labels:
+            if label not in row.nets or sorted(row.nets[label]) != sorted(TERMINALS):
+                raise ParameterError(f"row {index + 1}: site {label!r} needs a D, G and S net")
+            if row.nets[label]["G"] in local:
+                raise ParameterError(f"row {index + 1}: a gate cannot be on the local net "
+                                     f"{row.nets[label]['G']!r}")
+    if rows[0].gates != "up" or (len(rows) > 1 and rows[-1].gates != "down"):
+        raise ParameterError("the top row's gates must face up and the bottom row's down, so "
+                             "that no channel lies outside a gate row")
+
+
+def draw_rows(drawer, cell, rows, supply, local=()):
+    """Places the rows top first and routes them; returns the units, the channels, the straps,
+    the supply tracks and the core box that holds everything (nm)."""
+    kit = drawer.kit
+    local = set(local)
+    check_rows(kit, rows, local)
+    rules = route.rules(kit)
+    shapes = [unit_shape(drawer, row.size) for row in rows]
+    spacing = drawer.rule("Act_b")
+    pitch = snap_up(max(shape.width for shape in shapes) + spacing, drawer.grid)
+    overhang = drawer.rule("Gat_c")
+    reach = gate_reach(drawer)
+
+    # VERTICAL PLAN, BOTTOM UP
+    def reaches(row):
+        up = reach if row.gates == "up" else overhang
+        down = reach if row.gates == "down" else overhang
+        return up, down
+
+    channels = [None] * (len(rows) + 1)     # channel k lies above row k
+    bottoms = [0] * len(rows)               # diffusion bottom of each row
+    y = 0
+    below = None
+    for index in range(len(rows) - 1, -1, -1):
+        row = rows[index]
+        upper = channel_nets(row, "down", local)
+        lower = channel_nets(below, "up", local) if below is not None else []
+        if upper or lower:
+            channels[index + 1] = route.plan_channel(rules, y, upper, lower)
+            y = channels[index + 1].top
+        up, down = reaches(row)
+        bottoms[index] = y + down
+        y = bottoms[index] + shapes[index].height + up
+        below = row
+    lower = channel_nets(rows[0], "up", local)
+    channels[0] = route.plan_channel(rules, y, (), lower)
+
+    # UNITS
+    units = []
+    for index, row in enumerate(rows):
+        placed = []
+        for column, label in enumerate(row.labels):
+            if row.under_drain:
+                above = units[index - 1][column]
+                centre = above.drain.center[0]
+                shape = shapes[index]
+                left = (centre + shape.source - shape.width) if row.flip else centre - shape.source
+            else:
+                left = column * pitch
+            placed.append(place_unit(drawer, cell, row.size, left, bottoms[index], row.flip))
+        for first, second in zip(placed, placed[1:]):
+            if second.activ.left - first.activ.right < spacing:
+                raise ParameterError(f"row {index + 1}: units {first.activ} and {second.activ} "
+                                     f"are closer than the diffusion space")
+        units.append(placed)
+    left = min(unit.activ.left for row in units for unit in row)
+    right = max(unit.activ.right for row in units for unit in row)
+
+    # STUBS AND GATE CONTACTS
+    used = {}       # net -> tracks that carry it
+    for index, row in enumerate(rows):
+        for label, unit in zip(row.labels, units[index]):
+            for side in SIDES:
+                channel = channels[index] if side == "up" else channels[index + 1]
+                group = "lower" if side == "up" else "upper"
+                edge = unit.activ.top if side == "up" else unit.activ.bottom
+                for terminal in facing(row, side):
+                    net = row.nets[label][terminal]
+                    if net in local:
+                        continue
+                    track = channel.track(net, group)
+                    used.setdefault(net, set()).add(track)
+                    if terminal == "G":
+                        x = unit.gate.center[0]
+                        offset = gate_offset(drawer)
+                        y_contact = edge + offset if side == "up" else edge - offset
+                        gate_contact(drawer, cell, unit, x, y_contact)
+                        route.stub(drawer, cell, x, y_contact, track, rules)
+                    else:
+                        strip = unit.source if terminal == "S" else unit.drain
+                        x = strip.center[0]
+                        inside = edge - rules.line if side == "up" else edge + rules.line
+                        route.vertical(drawer, cell, "Metal1", x, inside, edge, rules)
+                        route.stub(drawer, cell, x, edge, track, rules)
+
+    # LOCAL LINKS BETWEEN ROWS
+    for index in range(len(rows) - 1):
+        upper_row, lower_row = rows[index], rows[index + 1]
+        for column in range(len(upper_row.labels)):
+            top_unit, bottom_unit = units[index][column], units[index + 1][column]
+            for terminal in facing(upper_row, "down"):
+                net = upper_row.nets[upper_row.labels[column]][terminal]
+                if net not in local:
+                    continue
+                partner = [name for name in facing(lower_row, "up")
+                           if lower_row.nets[lower_row.labels[column]][name] == net]
+                if len(partner) != 1:
+                    raise ParameterError(f"local net {net!r} has no single partner in row "
+                                         f"{index + 2}, column {column + 1}")
+                upper_strip = top_unit.source if terminal == "S" else top_unit.drain
+                lower_strip = bottom_unit.source if partner[0] == "S" else bottom_unit.drain
+                if upper_strip.center[0] != lower_strip.center[0]:
+                    raise ParameterError(f"local net {net!r} in column {column + 1} joins "
+                                         f"strips that are not aligned")
+                route.vertical(drawer, cell, "Metal1", upper_strip.center[0],
+                               top_unit.activ.bottom + rules.line,
+                               bottom_unit.activ.top - rules.line, rules)
+
+    # STRAPS FOR NETS ON MORE THAN ONE TRACK
+    strapped = [net for net, tracks in used.items() if len(tracks) > 1 and net != supply]
+    straps, outer = route.plan_straps(rules, strapped, right)
+    ends = {}
+    for strap in straps:
+        tracks = sorted(used[strap.net], key=lambda track: track.bottom)
+        x = (strap.left + strap.right) // 2
+        for track in tracks:
+            route.via(drawer, cell, "Metal2", x, track.middle, rules)
+            ends[track] = strap.right
+        drawer.rect(cell, "Metal3", Box(strap.left, tracks[0].bottom, strap.right, tracks[-1].top))
+    for channel in channels:
+        for track in channel.tracks:
+            if track.net != supply:
+                route.draw_track(drawer, cell, track, left, ends.get(track, right), rules)
+
+    core = Box(left, channels[-1].bottom if channels[-1] else 0, max(right, outer), channels[0].top)
+    supply_tracks = sorted(used.get(supply, ()), key=lambda track: track.bottom)
+    return {"units": units, "channels": channels, "straps": straps, "core": core,
+            "supply_tracks": supply_tracks, "left": left, "used": used, "rules": rules}
+
+
+def gate_contact(drawer, cell, unit, x, y):
+    """A poly contact at (x, y), beyond the diffusion, joined to the gate's end."""
+    drawer.poly_contact(cell, x, y)
+    pad = drawer.rule("Cnt_a") + 2 * drawer.rule("Cnt_d")
+    width = min(unit.gate.width, pad)
+    gate_end = unit.gate.top if y > unit.gate.top else unit.gate.bottom
+    low, high = sorted((gate_end, y))
+    drawer.rect(cell, "GatPoly", Box(x - width // 2, low, x - width // 2 + width, high))
+
+
+def ringed(drawer, cell, routed, kind, supply):
+    """Guard rings round the core, the supply tracks run out to the inner ring, and pins."""
+    kit = drawer.kit
+    rules = routed["rules"]
+    if kind == "pmos":
+        inner = guard_ring.plan_ring(kit, "ntap", routed["core"])
+        draw_ring(drawer, cell, inner)
+        outer = guard_ring.plan_ring(kit, "ptap", inner.well)
+        draw_ring(drawer, cell, outer)
+        drawer.pin(cell, supply, inner.bars[0])
+        drawer.pin(cell, "VSS", outer.bars[0])
+    else:
+        inner = guard_ring.plan_ring(kit, "ptap", routed["core"])
+        draw_ring(drawer, cell, inner)
+        outer = inner
+        drawer.pin(cell, supply, inner.bars[0])
+    left_bar, right_bar = inner.bars[2], inner.bars[3]
+    x0, x1 = left_bar.center[0], right_bar.center[0]
+    for track in routed["supply_tracks"]:
+        half = rules.line // 2
+        drawer.rect(cell, "Metal2", Box(x0 - half, track.bottom, x1 + half, track.top))
+        route.via(drawer, cell, "Metal1", x0, track.middle, rules)
+        route.via(drawer, cell, "Metal1", x1, track.middle, rules)
+    return inner, outer
+
+
+def signal_pins(drawer, cell, routed, nets):
+    rules = routed["rules"]
+    for net in nets:
+        tracks = sorted(routed["used"].get(net, ()), key=lambda track: -track.top)
+        if not tracks:
+            raise ParameterError(f"net {net!r} has no track to carry its pin")
+        track = tracks[0]
+        left = routed["left"]
+        drawer.pin(cell, net, Box(left, track.bottom, left + rules.line, track.top), "Metal2")
+
+
+# PRIMITIVES
+def current_mirror(drawer, name, unit, ratio=4):
+    """PMOS 1:N mirror: input A diode-connected on IN, N output units B on OUT, interdigitated,
+    a dummy at each row end, inside an ntap ring on VDD and a ptap ring on VSS."""
+    if unit.kind != "pmos":
+        raise ParameterError(f"the current mirror is PMOS, got {unit.kind}")
+    pattern = place.interdigitate({"A": 1, "B": ratio})
+    nets = {"A": {"D": "IN", "G": "IN", "S": "VDD"}, "B": {"D": "OUT", "G": "IN", "S": "VDD"},
+            place.DUMMY: {"D": "VDD", "G": "VDD", "S": "VDD"}}
+    cell = drawer.layout.create_cell(name)
+    rows = [Row(pattern.rows[0], unit, nets, gates="up")]
+    routed = draw_rows(drawer, cell, rows, "VDD")
+    ringed(drawer, cell, routed, "pmos", "VDD")
+    signal_pins(drawer, cell, routed, ("IN", "OUT"))
+    return cell, {"pattern": pattern, "routed": routed}
+
+
+def cascoded_mirror(drawer, name, source, cascode, ratio=4):
+    """PMOS 1:N low-voltage cascode mirror: a row of source devices over a row of cascodes in
+    the same interdigitated order, each cascode's source under its source device's drain,
+    cascode gates on VBC."""
+    for size, what in ((source, "source"), (cascode, "cascode")):
+        if size.kind != "pmos":
+            raise ParameterError(f"the cascoded mirror is PMOS, got a {size.kind} {what}")
+    if cascode.w < source.w:
+        raise ParameterError(f"cascode w = {cascode.w:g} um is under the source device's "
+                             f"{source.w:g} um")
+    pattern = place.interdigitate({"A": 1, "B": ratio})
+    labels = pattern.rows[0]
+    top_nets, bottom_nets, local = {}, {}, []
+    count = 0
+    for column, label in enumerate(labels):
+        key = f"{label}{column}"
+        if label == place.DUMMY:
+            top_nets[key] = {"D": "VDD", "G": "VDD", "S": "VDD"}
+            bottom_nets[key] = {"D": "VDD", "G": "VDD", "S": "VDD"}
+            continue
+        if label == "A":
+            middle, drain = "XA", "IN"
+        else:
+            count += 1
+            middle, drain = f"XB{count}", "OUT"
+        local.append(middle)
+        top_nets[key] = {"D": middle, "G": "IN", "S": "VDD"}
+        bottom_nets[key] = {"D": drain, "G": "VBC", "S": middle}
+    keys = tuple(f"{label}{column}" for column, label in enumerate(labels))
+    rows = [Row(keys, source, top_nets, gates="up"),
+            Row(keys, cascode, bottom_nets, gates="down", flip=True, under_drain=True)]
+    cell = drawer.layout.create_cell(name)
+    routed = draw_rows(drawer, cell, rows, "VDD", local)
+    ringed(drawer, cell, routed, "pmos", "VDD")
+    signal_pins(drawer, cell, routed, ("VBC", "IN", "OUT"))
+    return cell, {"pattern": pattern, "routed": routed}
+
+
+def matched_pair(drawer, name, unit, units=2):
+    """NMOS pair, A on GA and DA, B on GB and DB, sources on S: common centroid over two rows,
+    a dummy at each row end, inside a ptap ring on VSS."""
+    if unit.kind != "nmos":
+        raise ParameterError(f"the matched pair is NMOS, got {unit.kind}")
+    if not isinstance(units, int) or units < 1:
+        raise ParameterError(f"units (a device) must be a whole number of at least 1, got {units!r}")
+    columns = units
+    pattern = place.common_centroid({"A": units, "B": units}, rows=2, columns=columns,
+                                    dummies="ends")
+    nets = {"A": {"D": "DA", "G": "GA", "S": "S"}, "B": {"D": "DB", "G": "GB", "S": "S"},
+            place.DUMMY: {"D": "VSS", "G": "VSS", "S": "VSS"}}
+    rows = [Row(pattern.rows[0], unit, nets, gates="up"),
+            Row(pattern.rows[1], unit, nets, gates="down")]
+    cell = drawer.layout.create_cell(name)
+    routed = draw_rows(drawer, cell, rows, "VSS")
+    ringed(drawer, cell, routed, "nmos", "VSS")
+    signal_pins(drawer, cell, routed, ("S", "GA", "GB", "DA", "DB"))
+    return cell, {"pattern": pattern, "routed": routed}
+
+
+def area_um2(box):
+    return geometry.to_um(box.width) * geometry.to_um(box.height)

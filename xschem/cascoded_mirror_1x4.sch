@@ -1,0 +1,180 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PMOS 1:4 cascoded mirror: sources M1 on IN, cascodes M2 on VBC, each output branch its own XBk, dummies on VDD} -160 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M1A
+l=5u
+w=0.7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -160 0 0 {name=M1B1
+l=5u
+w=0.7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -160 0 0 {name=M1B2
+l=5u
+w=0.7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -160 0 0 {name=M1B3
+l=5u
+w=0.7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -160 0 0 {name=M1B4
+l=5u
+w=0.7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=MD1
+l=5u
+w=0.7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 0 {name=MD2
+l=5u
+w=0.7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -40 0 0 {name=M2A
+l=0.3u
+w=2.1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -40 0 0 {name=M2B1
+l=0.3u
+w=2.1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -40 0 0 {name=M2B2
+l=0.3u
+w=2.1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -40 0 0 {name=M2B3
+l=0.3u
+w=2.1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -40 0 0 {name=M2B4
+l=0.3u
+w=2.1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -40 0 0 {name=MD3
+l=0.3u
+w=2.1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -40 0 0 {name=MD4
+l=0.3u
+w=2.1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -190 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 -160 0 0 {name=l2 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 20 -160 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -130 0 1 {name=l4 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 140 -190 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 -160 0 0 {name=l6 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 140 -160 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 -130 0 1 {name=l8 sig_type=std_logic lab=XB1}
+C {lab_pin.sym} 260 -190 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -160 0 0 {name=l10 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 260 -160 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 260 -130 0 1 {name=l12 sig_type=std_logic lab=XB2}
+C {lab_pin.sym} 380 -190 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 340 -160 0 0 {name=l14 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 380 -160 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 -130 0 1 {name=l16 sig_type=std_logic lab=XB3}
+C {lab_pin.sym} 500 -190 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 -160 0 0 {name=l18 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 500 -160 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 -130 0 1 {name=l20 sig_type=std_logic lab=XB4}
+C {lab_pin.sym} 620 -190 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 -160 0 0 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -160 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -130 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 -190 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 -160 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 -160 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 -130 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -70 0 1 {name=l29 sig_type=std_logic lab=XA}
+C {lab_pin.sym} -20 -40 0 0 {name=l30 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 20 -40 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -10 0 1 {name=l32 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 140 -70 0 1 {name=l33 sig_type=std_logic lab=XB1}
+C {lab_pin.sym} 100 -40 0 0 {name=l34 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 140 -40 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 -10 0 1 {name=l36 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 260 -70 0 1 {name=l37 sig_type=std_logic lab=XB2}
+C {lab_pin.sym} 220 -40 0 0 {name=l38 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 260 -40 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 260 -10 0 1 {name=l40 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 380 -70 0 1 {name=l41 sig_type=std_logic lab=XB3}
+C {lab_pin.sym} 340 -40 0 0 {name=l42 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 380 -40 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 -10 0 1 {name=l44 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 500 -70 0 1 {name=l45 sig_type=std_logic lab=XB4}
+C {lab_pin.sym} 460 -40 0 0 {name=l46 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 500 -40 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 -10 0 1 {name=l48 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 620 -70 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 -40 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -40 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -10 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 -70 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 -40 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 -40 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 -10 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {iopin.sym} -140 -240 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -140 -210 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -140 -180 0 0 {name=p3 lab=VBC}
+C {iopin.sym} -140 -150 0 0 {name=p4 lab=IN}
+C {iopin.sym} -140 -120 0 0 {name=p5 lab=OUT}
