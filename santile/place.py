@@ -260,9 +260,9 @@ def common_centroid(counts, rows, columns, dummies=None, pitch=(1.0, 1.0)):
         end = start
         while end < len(pairs) and pairs[end][0] == pairs[start][0]:
             end += 1
-        # Pairs at one distance are handed out so that each owner takes the pair farthest
-        # from its own sites; taken in order, every second pair of a ring would fall on
-        # the same side of the array.
+        # Pairs at one distance go to their owners farthest from each owner's own sites.
+        # Taken in scan order, a device with every second pair would get the same side of
+        # the array at every distance.
         free = [pair[1:] for pair in pairs[start:end]]
         for label in owners[start:end]:
             choice = max(free, key=lambda pair: (spacing(pair[0], placed[label], pitch),

@@ -46,6 +46,7 @@ except Exception as error:
 
 
 def built(tmp_path, call):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     result = run(tmp_path, [f"cell, info = {call}", "print('FACTS', json.dumps(facts(info)))"])
     assert result.returncode == 0, result.stdout + result.stderr
     line = [line for line in result.stdout.splitlines() if line.startswith("FACTS ")][0]
@@ -102,3 +103,23 @@ def test_bad_primitive_fails(tmp_path, call, words):
     result = run(tmp_path, [f"{call}"])
     assert result.returncode != 0
     assert "FAILED:" in result.stdout and words in result.stdout, result.stdout + result.stderr
+
+
+def pitch(facts, axis):
+    rows = facts["rows"]
+    if axis == 0:
+        return rows[0][1]["gate"][0] - rows[0][0]["gate"][0]
+    return rows[0][0]["gate"][1] - rows[1][0]["gate"][1]
+
+
+def test_gradient_figures_use_the_drawn_pitch(tmp_path):
+    import importlib.util
+    from santile import gradient
+
+    spec = importlib.util.spec_from_file_location("placement", ROOT / "doc" / "placement.py")
+    page = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(page)
+    mirror = built(tmp_path / "mirror", "primitives.current_mirror(drawer, 'm', primitives.MIRROR_UNIT)")
+    pair = built(tmp_path / "pair", "primitives.matched_pair(drawer, 'p', primitives.PAIR_UNIT)")
+    assert pitch(mirror, 0) / 1000 == pytest.approx(gradient.PITCH[0])
+    assert (pitch(pair, 0) / 1000, pitch(pair, 1) / 1000) == pytest.approx(page.PAIR_PITCH)
