@@ -6,7 +6,7 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iin in vss 1u
-Vbc vbc in -0.16
+Vbc vbc in -0.12
 
 * MIRROR, OUTPUT HELD
 xdut vdd vss vbc in out cascoded_mirror_1x4
