@@ -172,6 +172,9 @@ def parse(returncode, stdout, stderr, expect, where="ngspice"):
     if returncode != 0:
         raise SimulationError(f"{where}: ngspice exited {returncode}: {last_lines(stdout + stderr)}")
     for line in (stdout + "\n" + stderr).splitlines():
+        # ngspice echoes the deck's title line, whose words are the deck's own
+        if line.startswith("Circuit: "):
+            continue
         if FAILURES.search(line) and not VALUE.match(line.strip()):
             raise SimulationError(f"{where}: ngspice reported: {line.strip()}")
 

@@ -101,8 +101,14 @@ def test_parse_passes_stepping_warnings():
     assert spice.parse(0, GOOD, log, ["v(a)"]) == {"v(a)": 0.6}
 
 
+def test_parse_passes_the_title_echo():
+    text = GOOD.replace("Circuit: * x", "Circuit: * ratio error at 1 ua in")
+    assert spice.parse(0, text, "", ["v(a)"]) == {"v(a)": 0.6}
+
+
 @pytest.mark.parametrize("code, out, err, words", [
     pytest.param(1, GOOD, "", "exited 1", id="exit code"),
+    pytest.param(0, GOOD + "Error: circuit not parsed\n", "", "reported", id="error after title"),
     pytest.param(0, GOOD, "Error: no such vector foo", "reported", id="error line"),
     pytest.param(0, GOOD, "Warning from checkvalid: vector x is not available", "reported",
                  id="missing vector"),
