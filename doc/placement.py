@@ -27,7 +27,7 @@ def git(*args):
 
 def revision():
     head = git("rev-parse", "--short", "HEAD")
-    changed = [line for line in git("status", "--porcelain").splitlines()
+    changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
                if not line.endswith(PAGE)]
     return f"the working tree on top of commit {head}" if changed else f"commit {head}"
 

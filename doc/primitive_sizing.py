@@ -16,8 +16,9 @@ COMMAND = "python3 doc/primitive_sizing.py"
 DESCRIPTION = "Sizes the matching primitives for least area and writes their page."
 TOLERANCE = 0.15            # Monte Carlo against the hand figure
 
-# Figures of the sign-off run, entered by hand as (figure, unit) once that run is made;
+# Figures of a sign-off run, entered by hand as (figure, unit) with the run that made them;
 # None leaves the cell blank.
+BENCH_RUN = None
 BENCH_FIGURES = {
     "current_mirror_1x4": None,
     "cascoded_mirror_1x4": None,
@@ -25,12 +26,18 @@ BENCH_FIGURES = {
 }
 
 
-def revision():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True)
+def git(*args):
+    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
-        raise SystemExit(f"git rev-parse failed: {result.stderr.strip()}")
+        raise SystemExit(f"git {' '.join(args)} failed: {result.stderr.strip()}")
     return result.stdout.strip()
+
+
+def revision():
+    head = git("rev-parse", "--short", "HEAD")
+    changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
+               if not line.endswith("doc/primitive_sizing.rst")]
+    return f"the working tree on top of commit {head}" if changed else f"commit {head}"
 
 
 # TABLES
@@ -80,7 +87,7 @@ def page(studies, mismatches, points, sweep, offset, monte_carlo, sensitivity, m
         "stated ratio or offset sigma. That sigma is computed by hand from the kit's mismatch "
         "parameters, with gm/ID taken from ngspice operating points of the kit's models.\n")
     add(f"This page is generated. Every figure on it comes from one run of ``{COMMAND}`` on "
-        f"the working tree on top of commit {made}, which took {seconds:.0f} s. "
+        f"{made}, which took {seconds:.0f} s. "
         f"Each ngspice run had its own folder and one thread.\n")
 
     add("Targets\n-------\n")
@@ -257,9 +264,10 @@ def page(studies, mismatches, points, sweep, offset, monte_carlo, sensitivity, m
                "Hand, terms scaled"], rows))
 
     add("Sign-off bench figures\n----------------------\n")
-    add("The sign-off benches run each cell with 40 mismatch samples at tt. Their figures are "
-        "entered here from that run, and a blank cell has not been filled in. A 40-sample "
-        "sigma has a relative standard error of about 11 %.\n")
+    source_run = f"from {BENCH_RUN}" if BENCH_RUN else "from no run yet, so the cells are blank"
+    add(f"The sign-off benches run each extracted cell with 40 mismatch samples at tt. Their "
+        f"figures are entered here {source_run}. A 40-sample sigma has a relative standard "
+        f"error of about 11 %.\n")
     rows = []
     for cell, bench, name, study in (
             ("current_mirror_1x4", "mirror_ratio", "sigma of ratio_error_pct", mirror),
