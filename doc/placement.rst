@@ -26,7 +26,7 @@ In both mirrors A is the diode-connected input unit and B the four output units.
 Gradient figures
 ----------------
 
-Each table below is the placer's report for a linear gradient of 0.001 /um (along x and along y) and a quadratic gradient of 1e-05 /um2 about the array centre. An error is the mean of the gradient over a device's sites, in the gradient's own unit, so it is the relative error of that device's total. The pitches are those of the drawn cells, gate centre to gate centre: 5.89 um along the mirror rows, and 1.39 by 8.07 um in the pair, whose rows lie far apart because the channel between them holds both rows' source and drain tracks.
+Each table below is the placer's report for a linear gradient of 0.001 /um (along x and along y) and a quadratic gradient of 1e-05 /um2 about the array centre. An error is the mean of the gradient over a device's sites, in the gradient's own unit, so it is the relative error of that device's total. The pitches are those of the drawn cells, gate centre to gate centre: 5.89 um along the mirror rows, and 1.64 by 6.87 um in the pair, whose rows lie far apart because the channel between them holds both rows' source and drain tracks.
 
 1:4 mirror, and each row of the cascoded mirror:
 
@@ -41,10 +41,10 @@ NMOS matched pair:
 
 ::
 
-    linear gradient 0.001 /um, quadratic 1e-05 /um2, pitch 1.39 x 8.07 um
+    linear gradient 0.001 /um, quadratic 1e-05 /um2, pitch 1.64 x 6.87 um
     device  sites  dx (um)  dy (um)  linear x  linear y   quadratic
-         A      2   +0.000   +0.000         0         0  +1.676e-04
-         B      2   +0.000   +0.000         0         0  +1.676e-04
+         A      2   +0.000   +0.000         0         0  +1.247e-04
+         B      2   +0.000   +0.000         0         0  +1.247e-04
 
 Both linear gradients leave no error in any of the three. Under the quadratic gradient the mirror's ratio is off by 0.0867 % (the error of B less that of A), because the single input unit sits at the centre and the outputs around it. B B A B B is the only palindrome of one A and four B. The four units of the pair lie at the same distance from the centre, so the quadratic gradient shifts A and B alike.
 
@@ -71,4 +71,4 @@ input at an end  D A B B B B D  -0.14          +1.0253     +1.0254      -0.01
 
 The interdigitated pattern cancels the gradient to first order. What ngspice leaves (+0.0010 %) keeps its sign when the slope is reversed, so it is of second order in the offsets, which the placer's linear figure does not hold. tests/test_gradient.py runs the same comparison and holds the placer within 10 % of ngspice on the pattern with the input at an end, and the interdigitated figures under a tenth of that case.
 
-Every figure on this page comes from one run of ``python3 doc/placement.py`` on the working tree on top of commit 43f79d0.
+Every figure on this page comes from one run of ``python3 doc/placement.py`` on commit fa5cb4b.
