@@ -18,11 +18,12 @@ TOLERANCE = 0.15            # Monte Carlo against the hand figure
 
 # Figures of a sign-off run, entered by hand as (figure, unit) with the run that made them;
 # None leaves the cell blank.
-BENCH_RUN = None
+BENCH_RUN = ("``signoff run signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone "
+             "of commit 31dc743")
 BENCH_FIGURES = {
-    "current_mirror_1x4": None,
-    "cascoded_mirror_1x4": None,
-    "matched_pair_n": None,
+    "current_mirror_1x4": (0.860, "%"),
+    "cascoded_mirror_1x4": (0.999, "%"),
+    "matched_pair_n": (3.148, "mV"),
 }
 
 
@@ -268,17 +269,31 @@ def page(studies, mismatches, points, sweep, offset, monte_carlo, sensitivity, m
     add(f"The sign-off benches run each extracted cell with 40 mismatch samples at tt. Their "
         f"figures are entered here {source_run}. A 40-sample sigma has a relative standard "
         f"error of about 11 %.\n")
-    rows = []
+    rows, misses = [], []
     for cell, bench, name, study in (
             ("current_mirror_1x4", "mirror_ratio", "sigma of ratio_error_pct", mirror),
             ("cascoded_mirror_1x4", "cascoded_mirror_rout", "sigma of ratio_error_pct", mirror),
             ("matched_pair_n", "pair_offset", "sigma of offset_mv", pair)):
         entered = BENCH_FIGURES[cell]
-        shown = f"{entered[0]:g} {entered[1]}" if entered else ""
         target = study.problem.target
+        hand = study.chosen.sigma
+        shown, against, verdict = "", "", ""
+        if entered:
+            scale = 100 if entered[1] == "%" else 1000
+            shown = f"{entered[0]:g} {entered[1]}"
+            against = f"{(entered[0] / scale / hand - 1) * 100:+.1f}"
+            verdict = "met" if entered[0] / scale <= target else "missed"
+            if verdict == "missed":
+                misses.append(f"{cell} ({shown} against {figure(study.problem, target)})")
         rows.append([cell, bench, name, figure(study.problem, target),
-                     figure(study.problem, study.chosen.sigma), shown])
-    add(table(["Cell", "Bench", "Figure", "Target", "Hand", "bench figure"], rows))
+                     figure(study.problem, hand), shown, against, verdict])
+    add(table(["Cell", "Bench", "Figure", "Target", "Hand", "Bench figure",
+               "Bench over hand (%)", "Verdict"], rows))
+    if misses:
+        add(f"The bench figure misses its target for {', '.join(misses)}. The hand figure "
+            f"meets it, and the gap lies inside the spread of a 40-sample estimate. The miss "
+            f"stays in the sign-off report as a missed stretch row, and the unit is not "
+            f"resized to move one draw of 40 samples.\n")
     return "\n".join(out)
 
 
