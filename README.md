@@ -12,6 +12,9 @@ What is built so far:
 | Cell | What it is |
 |---|---|
 | idac6_unit | one unit site of the IDAC6 array (source M1 0.7/3.0 um, cascode M2 2.1/0.3 um) inside its own ntap and ptap rings |
+| current_mirror_1x4 | PMOS 1:4 current mirror, units 0.7/5 um interdigitated as D B B A B B D, in ntap and ptap rings |
+| cascoded_mirror_1x4 | the same mirror with a 2.1/0.3 um cascode under every unit, gates on VBC |
+| matched_pair_n | NMOS pair of two 2.3/0.75 um units a device, cross-coupled with dummies, in a ptap ring |
 | guard_ring_ptap | a ptap guard ring on VSS around an 8 by 4 um inside |
 | guard_ring_ntap | an ntap guard ring in its NWell on VDD around an 8 by 4 um inside |
 
@@ -19,9 +22,12 @@ The unit sizes come from the sizing study, which judges a grid of sizes in circu
 corner and crossing with the single-transistor expressions of santile/expressions.py and
 operating points from ngspice (santile/spice.py, santile/sizing.py). `make sizing WORKERS=6`
 runs it (11 minutes with six workers at 9b157d2) and writes doc/sizing_study.rst; doc/unit_sizing.rst gives
-the choice and its reasons. doc/design_review.rst lists the findings of the plan's reviews
-with what covers each. The parts of the specification that are not built or not met stand
-in signoff/pending.
+the choice and its reasons. The primitives are placed by santile/place.py and routed by
+santile/route.py; doc/primitives.rst is their datasheet, doc/primitive_sizing.rst sizes their
+units (`python3 doc/primitive_sizing.py`, under a minute) and doc/placement.rst gives their
+gradient figures (`python3 doc/placement.py`). doc/design_review.rst lists the findings of the
+plan's reviews with what covers each. The parts of the specification that are not built or not
+met stand in signoff/pending.
 
 ## Set-up
 
@@ -54,6 +60,7 @@ installs with it; the tests need `pytest`.
 ## CI time
 
 One whole `bash .ci/run` on a clean clone, with an empty HOME and on two cores
-(`taskset -c 0,1`), took 73 s at commit 203e3c9: 30 s of tests, and the sign-off with its
-three planted faults in about 40 s. It is to be timed again before each change that adds a
-bench; the budget is 60 minutes. The sizing study (`make sizing`) is not part of CI.
+(`taskset -c 0,1`), took 2 min 25 s at commit 31dc743: 79 s of tests, and the sign-off with its
+benches, 40-sample matching rows and three planted faults in about 50 s. It is to be timed again
+before each change that adds a bench; the budget is 60 minutes. The sizing studies
+(`make sizing`, doc/primitive_sizing.py, doc/placement.py) are not part of CI.
