@@ -2,7 +2,6 @@
 """Writes the placement note, doc/placement.rst, with the gradient check of the 1:4 mirror."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from santile import gradient, place  # noqa: E402
+from santile.pages import literal, revision, table  # noqa: E402
 
 COMMAND = "python3 doc/placement.py"
 PAGE = "doc/placement.rst"
@@ -18,34 +18,7 @@ QUADRATIC = 1e-5        # /um2
 PAIR_PITCH = (1.64, 6.87)   # gate centre to gate centre in the drawn matched_pair_n, um
 
 
-def git(*args):
-    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
-def revision():
-    head = git("rev-parse", "--short", "HEAD")
-    changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
-               if not line.endswith(PAGE)]
-    return f"the working tree on top of commit {head}" if changed else f"commit {head}"
-
-
-# TABLES
-def table(header, rows):
-    rows = [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(header[column]), *(len(row[column]) for row in rows))
-              for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule, ""])
-
-
-def literal(text):
-    return "::\n\n" + "\n".join("    " + line for line in text.splitlines()) + "\n"
-
-
+# FORMATTING
 def percent(value):
     return f"{value * 100:+.4f}"
 
@@ -150,7 +123,7 @@ def main():
     parser.add_argument("--page", default=str(ROOT / PAGE))
     args = parser.parse_args()
 
-    made = revision()
+    made = revision(PAGE)
     primitives = {
         "current_mirror_1x4": place.interdigitate({"A": 1, "B": 4}, pitch=gradient.PITCH),
         "matched_pair_n": place.common_centroid({"A": 2, "B": 2}, rows=2, columns=2,

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import subprocess
 import sys
 import time
 from dataclasses import replace
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from santile import matching, sizing, spice  # noqa: E402
+from santile.pages import revision, table  # noqa: E402
 
 COMMAND = "python3 doc/primitive_sizing.py"
 DESCRIPTION = "Sizes the matching primitives for least area and writes their page."
@@ -27,33 +27,7 @@ BENCH_FIGURES = {
 }
 
 
-def git(*args):
-    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
-def revision():
-    head = git("rev-parse", "--short", "HEAD")
-    changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
-               if not line.endswith("doc/primitive_sizing.rst")]
-    return f"the working tree on top of commit {head}" if changed else f"commit {head}"
-
-
-# TABLES
-def table(header, rows):
-    rows = [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(str(header[column])), *(len(row[column]) for row in rows))
-              for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, line([str(h) for h in header]), rule, *map(line, rows), rule, ""])
-
-
+# FORMATTING
 def mv(volts):
     return f"{volts * 1000:.0f}"
 
@@ -304,7 +278,7 @@ def main():
     parser.add_argument("--page", default=str(ROOT / "doc" / "primitive_sizing.rst"))
     args = parser.parse_args()
 
-    made = revision()
+    made = revision("doc/primitive_sizing.rst")
     start = time.monotonic()
     out = Path(args.out)
     points = spice.points()

@@ -2,7 +2,6 @@
 """Runs the IDAC6 unit-cell sizing study and writes its page, doc/sizing_study.rst."""
 
 import argparse
-import subprocess
 import sys
 import time
 from collections import Counter
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from santile import sizing, spice  # noqa: E402
+from santile.pages import revision, table  # noqa: E402
 
 COMMAND = "python3 doc/sizing_study.py"
 FAULT_LENGTH = 0.13
@@ -19,30 +19,7 @@ MONTE_CARLO_SAMPLES = 400
 MONTE_CARLO_SEED = 11
 
 
-def git(*args):
-    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
-def revision():
-    head = git("rev-parse", "--short", "HEAD")
-    changed = [line for line in git("status", "--porcelain").splitlines()
-               if not line.endswith("doc/sizing_study.rst")]
-    return head + (" with uncommitted changes" if changed else "")
-
-
-# TABLES
-def table(header, rows):
-    rows = [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(str(header[column])), *(len(row[column]) for row in rows))
-              for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line([str(h) for h in header]), rule, *map(line, rows), rule, ""])
-
-
+# FORMATTING
 def mv(volts):
     return f"{volts * 1000:.0f}"
 
@@ -73,7 +50,7 @@ def page(study, checked, points, rules, mismatch, made, seconds, monte_carlo=Non
     add("IDAC6 unit cell: sizing study\n=============================\n")
     add(f".. Written by doc/sizing_study.py; change the script and run it again, not this page.\n"
         f".. chosen: {chosen.unit.describe() if chosen else 'none'}\n")
-    add(f"Every figure on this page comes from one run of ``{COMMAND}`` at commit {made}, "
+    add(f"Every figure on this page comes from one run of ``{COMMAND}`` at {made}, "
         f"which took {seconds / 60:.0f} minutes. Operating points are ngspice runs of the "
         f"kit's models, one thread each, with the unit in circuit: a diode-connected reference "
         f"unit on 1 uA sets VBP, a source sets VBC a fixed offset under VBP, and a unit switch "
@@ -234,7 +211,7 @@ def main():
     parser.add_argument("--page", default=str(ROOT / "doc" / "sizing_study.rst"))
     args = parser.parse_args()
 
-    made = revision()
+    made = revision("doc/sizing_study.rst")
     start = time.monotonic()
     points = spice.points()
     rules = sizing.rules_from_spec()
