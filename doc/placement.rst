@@ -71,4 +71,4 @@ input at an end  D A B B B B D  -0.14          +1.0253     +1.0254      -0.01
 
 The interdigitated pattern cancels the gradient to first order. What ngspice leaves (+0.0010 %) keeps its sign when the slope is reversed, so it is of second order in the offsets, which the placer's linear figure does not hold. tests/test_gradient.py runs the same comparison and holds the placer within 10 % of ngspice on the pattern with the input at an end, and the interdigitated figures under a tenth of that case.
 
-Every figure on this page comes from one run of ``python3 doc/placement.py`` on commit fa5cb4b.
+Every figure on this page comes from one run of ``python3 doc/placement.py`` on commit 2291232.
