@@ -31,6 +31,7 @@ class Row:
     gates: str = "up"       # the side that the gate contacts face
     flip: bool = False      # source strip on the right
     under_drain: bool = False   # each source strip sits under the drain strip of the unit above
+    tracks: dict = None     # side -> the nets of that side's track group, in order, used or not
 
 
 @dataclass(frozen=True)
@@ -70,14 +71,34 @@ def facing(row, side):
     return ("S", "D")
 
 
+def tied(row, label):
+    """A gate on its own source's net (a dummy) is tied to the source strip on the spot."""
+    return row.nets[label]["G"] == row.nets[label]["S"]
+
+
 def channel_nets(row, side, local):
     nets = []
     for label in row.labels:
         for terminal in facing(row, side):
             net = row.nets[label][terminal]
+            if terminal == "G" and tied(row, label):
+                continue
             if net not in local and net not in nets:
                 nets.append(net)
+    if row.tracks and side in row.tracks:
+        fixed = list(row.tracks[side])
+        missing = [net for net in nets if net not in fixed]
+        if missing:
+            raise ParameterError(f"nets {', '.join(missing)} face the {side} side of a row whose "
+                                 f"tracks there are only {', '.join(fixed)}")
+        return fixed
     return nets
+
+
+def gap_channel(drawer, rules, bottom):
+    """Room between two rows whose facing sides need no track."""
+    gap = max(rules.m1_space, rules.metal_space, drawer.rule("Gat_b"), drawer.rule("Act_b"))
+    return route.Channel(bottom, bottom + gap, (), ())
 
 
 def check_rows(kit, rows, local):
@@ -103,27 +124,33 @@ def check_rows(kit, rows, local):
                              "that no channel lies outside a gate row")
 
 
-def draw_rows(drawer, cell, rows, supply, local=()):
-    """Places the rows top first and routes them; returns the units, the channels, the straps,
-    the supply tracks and the core box that holds everything (nm)."""
+@dataclass(frozen=True)
+class Plan:
+    channels: list      # channel k lies above row k
+    bottoms: list       # diffusion bottom of each row, nm
+    shapes: list
+    pitch: int          # column pitch, nm
+    rules: route.Rules
+
+
+def plan_rows(drawer, rows, local=()):
+    """Heights of the rows and channels, bottom up; needs the kit's PCells for the unit shapes."""
     kit = drawer.kit
     local = set(local)
     check_rows(kit, rows, local)
     rules = route.rules(kit)
     shapes = [unit_shape(drawer, row.size) for row in rows]
-    spacing = drawer.rule("Act_b")
-    pitch = snap_up(max(shape.width for shape in shapes) + spacing, drawer.grid)
+    pitch = snap_up(max(shape.width for shape in shapes) + drawer.rule("Act_b"), drawer.grid)
     overhang = drawer.rule("Gat_c")
     reach = gate_reach(drawer)
 
-    # VERTICAL PLAN, BOTTOM UP
     def reaches(row):
         up = reach if row.gates == "up" else overhang
         down = reach if row.gates == "down" else overhang
         return up, down
 
-    channels = [None] * (len(rows) + 1)     # channel k lies above row k
-    bottoms = [0] * len(rows)               # diffusion bottom of each row
+    channels = [None] * (len(rows) + 1)
+    bottoms = [0] * len(rows)
     y = 0
     below = None
     for index in range(len(rows) - 1, -1, -1):
@@ -132,13 +159,26 @@ def draw_rows(drawer, cell, rows, supply, local=()):
         lower = channel_nets(below, "up", local) if below is not None else []
         if upper or lower:
             channels[index + 1] = route.plan_channel(rules, y, upper, lower)
-            y = channels[index + 1].top
+        else:
+            channels[index + 1] = gap_channel(drawer, rules, y)
+        y = channels[index + 1].top
         up, down = reaches(row)
         bottoms[index] = y + down
         y = bottoms[index] + shapes[index].height + up
         below = row
     lower = channel_nets(rows[0], "up", local)
-    channels[0] = route.plan_channel(rules, y, (), lower)
+    channels[0] = route.plan_channel(rules, y, (), lower) if lower else gap_channel(drawer, rules, y)
+    return Plan(channels, bottoms, shapes, pitch, rules)
+
+
+def draw_rows(drawer, cell, rows, supply, local=()):
+    """Places the rows top first and routes them; returns the units, the channels, the straps,
+    the supply tracks and the core box that holds everything (nm)."""
+    local = set(local)
+    plan = plan_rows(drawer, rows, local)
+    channels, bottoms, shapes, pitch, rules = (plan.channels, plan.bottoms, plan.shapes,
+                                               plan.pitch, plan.rules)
+    spacing = drawer.rule("Act_b")
 
     # UNITS
     units = []
@@ -173,20 +213,25 @@ def draw_rows(drawer, cell, rows, supply, local=()):
                     net = row.nets[label][terminal]
                     if net in local:
                         continue
-                    track = channel.track(net, group)
-                    used.setdefault(net, set()).add(track)
                     if terminal == "G":
                         x = unit.gate.center[0]
                         offset = gate_offset(drawer)
                         y_contact = edge + offset if side == "up" else edge - offset
                         gate_contact(drawer, cell, unit, x, y_contact)
+                        if tied(row, label):
+                            tie(drawer, cell, unit, x, y_contact, edge)
+                            continue
+                        track = channel.track(net, group)
+                        used.setdefault(net, set()).add(track)
                         route.stub(drawer, cell, x, y_contact, track, rules)
-                    else:
-                        strip = unit.source if terminal == "S" else unit.drain
-                        x = strip.center[0]
-                        inside = edge - rules.line if side == "up" else edge + rules.line
-                        route.vertical(drawer, cell, "Metal1", x, inside, edge, rules)
-                        route.stub(drawer, cell, x, edge, track, rules)
+                        continue
+                    track = channel.track(net, group)
+                    used.setdefault(net, set()).add(track)
+                    strip = unit.source if terminal == "S" else unit.drain
+                    x = strip.center[0]
+                    inside = edge - rules.line if side == "up" else edge + rules.line
+                    route.vertical(drawer, cell, "Metal1", x, inside, edge, rules)
+                    route.stub(drawer, cell, x, edge, track, rules)
 
     # LOCAL LINKS BETWEEN ROWS
     for index in range(len(rows) - 1):
@@ -222,9 +267,10 @@ def draw_rows(drawer, cell, rows, supply, local=()):
             route.via(drawer, cell, "Metal2", x, track.middle, rules)
             ends[track] = strap.right
         drawer.rect(cell, "Metal3", Box(strap.left, tracks[0].bottom, strap.right, tracks[-1].top))
+    drawn = {track for tracks in used.values() for track in tracks}
     for channel in channels:
         for track in channel.tracks:
-            if track.net != supply:
+            if track.net != supply and track in drawn:
                 route.draw_track(drawer, cell, track, left, ends.get(track, right), rules)
 
     core = Box(left, channels[-1].bottom if channels[-1] else 0, max(right, outer), channels[0].top)
@@ -241,6 +287,16 @@ def gate_contact(drawer, cell, unit, x, y):
     gate_end = unit.gate.top if y > unit.gate.top else unit.gate.bottom
     low, high = sorted((gate_end, y))
     drawer.rect(cell, "GatPoly", Box(x - width // 2, low, x - width // 2 + width, high))
+
+
+def tie(drawer, cell, unit, x, y, edge):
+    """Metal1 from a gate contact at (x, y) across to the source strip and down its end."""
+    half = drawer.rule("Cnt_a") // 2 + drawer.rule("M1_c1")
+    strip = unit.source
+    low, high = min(strip.left, x - half), max(strip.right, x + half)
+    drawer.rect(cell, "Metal1", Box(low, y - half, high, y + half))
+    near, far = sorted((edge, y + half if y > edge else y - half))
+    drawer.rect(cell, "Metal1", Box(strip.left, near, strip.right, far))
 
 
 def ringed(drawer, cell, routed, kind, supply):
@@ -358,3 +414,78 @@ def matched_pair(drawer, name, unit, units=2):
 
 def area_um2(box):
     return geometry.to_um(box.width) * geometry.to_um(box.height)
+
+
+# UNIT ARRAY
+def array_rows(pattern, weights, source, cascode, supply="VDD"):
+    """Two device rows a site row: the source devices on VBP over their cascodes on VBC, each
+    cascode's drain on its weight's net. Every site row holds the same tracks, so the row
+    pitch is the same everywhere."""
+    tracks_below = (*weights, supply)
+    rows, local = [], []
+    for row_index, labels in enumerate(pattern.rows):
+        keys = tuple(f"r{row_index}c{column}" for column in range(len(labels)))
+        top_nets, bottom_nets = {}, {}
+        for key, label in zip(keys, labels):
+            if label == place.DUMMY:
+                top_nets[key] = {"D": supply, "G": supply, "S": supply}
+                bottom_nets[key] = {"D": supply, "G": supply, "S": supply}
+                continue
+            middle = f"x_{key}"
+            local.append(middle)
+            top_nets[key] = {"D": middle, "G": "VBP", "S": supply}
+            bottom_nets[key] = {"D": label, "G": "VBC", "S": middle}
+        rows.append(Row(keys, source, top_nets, gates="up",
+                        tracks={"up": ("VBP",), "down": (supply,)}))
+        rows.append(Row(keys, cascode, bottom_nets, gates="down", flip=True, under_drain=True,
+                        tracks={"down": ("VBC",), "up": tracks_below}))
+    return rows, local
+
+
+def unit_array(drawer, name, rows, columns, weights, source, cascode):
+    """Unit current sources of equal weight units: weights {net: units} in common centroid on
+    rows x columns active sites, one ring of dummy sites around them (every terminal on VDD),
+    all in one NWell whose only tie is an ntap ring on VDD, inside a ptap ring on VSS. Each
+    weight's cascode drains meet on its own net; VBP and VBC run along every row."""
+    for size, what in ((source, "source"), (cascode, "cascode")):
+        if size.kind != "pmos":
+            raise ParameterError(f"the unit array is PMOS, got a {size.kind} {what}")
+    if cascode.w < source.w:
+        raise ParameterError(f"cascode w = {cascode.w:g} um is under the source device's "
+                             f"{source.w:g} um")
+    reserved = {"VDD", "VSS", "VBP", "VBC"}
+    clash = sorted(reserved & set(weights or {}))
+    if clash:
+        raise ParameterError(f"weights: {', '.join(clash)} name a supply or bias pin of the array")
+
+    # the row pitch comes from a first plan, since every site row holds the same tracks
+    trial = place.common_centroid(weights, rows, columns, dummies="ring")
+    trial_rows, local = array_rows(trial, weights, source, cascode)
+    plan = plan_rows(drawer, trial_rows, local)
+    pitch = (geometry.to_um(plan.pitch), geometry.to_um(plan.bottoms[0] - plan.bottoms[2])
+             if len(plan.bottoms) > 2 else 1.0)
+    pattern = place.common_centroid(weights, rows, columns, dummies="ring", pitch=pitch)
+    device_rows, local = array_rows(pattern, weights, source, cascode)
+
+    cell = drawer.layout.create_cell(name)
+    routed = draw_rows(drawer, cell, device_rows, "VDD", local)
+    check_latchup(drawer.kit, routed["core"], columns, rows)
+    ringed(drawer, cell, routed, "pmos", "VDD")
+    signal_pins(drawer, cell, routed, ("VBP", "VBC", *weights))
+    return cell, {"pattern": pattern, "routed": routed}
+
+
+def check_latchup(kit, core, columns, rows):
+    """The ntap ring is the array's only well tie, so every P+ diffusion inside must lie within
+    LU.a of it: half the short side of the ring's inside may not pass that distance."""
+    inner = guard_ring.plan_ring(kit, "ntap", core)
+    inside = Box(inner.bars[2].right, inner.bars[0].top, inner.bars[3].left, inner.bars[1].bottom)
+    short = min(inside.width, inside.height)
+    limit = kit.rule("LU_a")
+    if geometry.to_um(short) / 2 > limit:
+        side = "columns" if inside.width <= inside.height else "rows"
+        raise ParameterError(
+            f"{side} = {columns if side == 'columns' else rows}: the array's short side inside "
+            f"its ntap ring is {geometry.to_um(short):g} um, and with that ring as the only well "
+            f"tie every P+ diffusion must lie within the kit's LU.a of {limit:g} um of it, so "
+            f"the short side may be at most {2 * limit:g} um")

@@ -12,6 +12,10 @@ SYMBOLS = {
                             ("IN", "left", "in"), ("OUT", "right", "out")],
     "matched_pair_n": [("VSS", "bottom", "inout"), ("S", "bottom", "inout"), ("GA", "left", "in"),
                        ("GB", "left", "in"), ("DA", "right", "out"), ("DB", "right", "out")],
+    "idac6_array": [("VDD", "top", "inout"), ("VSS", "bottom", "inout"), ("VBP", "left", "in"),
+                    ("VBC", "left", "in"), ("B0", "right", "out"), ("B1", "right", "out"),
+                    ("B2", "right", "out"), ("B3", "right", "out"), ("B4", "right", "out"),
+                    ("B5", "right", "out"), ("REF", "left", "out")],
 }
 
 
