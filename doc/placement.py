@@ -15,7 +15,7 @@ COMMAND = "python3 doc/placement.py"
 PAGE = "doc/placement.rst"
 LINEAR = 1e-3           # /um
 QUADRATIC = 1e-5        # /um2
-PAIR_PITCH = (1.64, 6.87)   # gate centre to gate centre in the drawn matched_pair_n, um
+PAIR_PITCH = (1.39, 9.77)   # gate centre to gate centre in the drawn matched_pair_n, um
 
 
 # FORMATTING

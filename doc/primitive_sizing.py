@@ -18,12 +18,11 @@ TOLERANCE = 0.15            # Monte Carlo against the hand figure
 
 # Figures of a sign-off run, entered by hand as (figure, unit) with the run that made them;
 # None leaves the cell blank.
-BENCH_RUN = ("``signoff run signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone "
-             "of commit 31dc743")
+BENCH_RUN = None
 BENCH_FIGURES = {
-    "current_mirror_1x4": (0.860, "%"),
-    "cascoded_mirror_1x4": (0.999, "%"),
-    "matched_pair_n": (3.148, "mV"),
+    "current_mirror_1x4": None,
+    "cascoded_mirror_1x4": None,
+    "matched_pair_n": None,
 }
 
 
@@ -58,22 +57,34 @@ def page(studies, mismatches, points, sweep, offset, monte_carlo, sensitivity, m
     add("The three matching primitives are a PMOS 1:4 current mirror, the same mirror with a "
         "low-voltage cascode whose gates are on VBC, and an NMOS matched pair of two devices A "
         "and B with two units each in common centroid. Every device is built from equal units "
-        "of the kit's 1.2 V devices. The units are sized for the least gate area that meets a "
-        "stated ratio or offset sigma. That sigma is computed by hand from the kit's mismatch "
-        "parameters, with gm/ID taken from ngspice operating points of the kit's models.\n")
+        "of the kit's 1.2 V devices. The units are sized for the least gate area whose ratio or "
+        "offset sigma, computed by hand from the kit's mismatch parameters with gm/ID taken "
+        "from ngspice operating points of the kit's models, keeps the 40-sample sign-off row "
+        "under its limit with a margin for the spread of the estimate.\n")
     add(f"This page is generated. Every figure on it comes from one run of ``{COMMAND}`` on "
         f"{made}, which took {seconds:.0f} s. "
         f"Each ngspice run had its own folder and one thread.\n")
 
     add("Targets\n-------\n")
-    add(table(["Cell", "Devices", "Bias at tt", "Figure", "Target"], [
+    mirror_problem, pair_problem = matching.MIRROR, matching.PAIR
+    add(table(["Cell", "Devices", "Bias at tt", "Figure", "Row limit", "Design sigma"], [
         ["current_mirror_1x4", "1 + 4 units, sg13_lv_pmos", "1 uA a unit",
-         "ratio sigma of Iout/(4 Iin)", f"{matching.MIRROR.target * 100:g} %"],
+         "ratio sigma of Iout/(4 Iin)", figure(mirror_problem, mirror_problem.target),
+         figure(mirror_problem, mirror_problem.design)],
         ["cascoded_mirror_1x4", "the same, with a cascode on every unit", "1 uA a unit",
-         "ratio sigma of Iout/(4 Iin)", f"{matching.MIRROR.target * 100:g} %"],
+         "ratio sigma of Iout/(4 Iin)", figure(mirror_problem, mirror_problem.target),
+         figure(mirror_problem, mirror_problem.design)],
         ["matched_pair_n", "2 + 2 units, sg13_lv_nmos", "5 uA a device",
-         "input-referred offset sigma", f"{matching.PAIR.target * 1000:g} mV"],
+         "input-referred offset sigma", figure(pair_problem, pair_problem.target),
+         figure(pair_problem, pair_problem.design)],
     ]))
+    add(f"The row limit is the stretch row of signoff/idac6.toml, judged on the sigma of "
+        f"{matching.ROW_SAMPLES} mismatch samples. Such a sample sigma has a relative standard "
+        f"error of about 1/sqrt(2 ({matching.ROW_SAMPLES} - 1)), "
+        f"{100 / math.sqrt(2 * (matching.ROW_SAMPLES - 1)):.1f} %, so a unit sized to the limit "
+        f"itself would miss its row about half the time. The design sigma keeps "
+        f"{matching.GUARD:g} standard errors under the limit, which is the limit divided by "
+        f"{mirror_problem.target / mirror_problem.design:.3f}.\n")
     add("The area of a cell is the gate area of every unit of its devices. Dummies are not "
         "counted.\n")
 
@@ -106,9 +117,9 @@ def page(studies, mismatches, points, sweep, offset, monte_carlo, sensitivity, m
         problem = study.problem
         add(f"The {name} grid has W from {problem.widths[0]:g} to {problem.widths[-1]:g} um in "
             f"0.1 um steps at L of {steps_text(problem.lengths)} um. The least area that meets "
-            f"the target is taken, and equal areas go to the smaller sigma.\n")
+            f"the design sigma is taken, and equal areas go to the smaller sigma.\n")
         rows = []
-        for length, item in matching.least_per_length(study.candidates, problem.target).items():
+        for length, item in matching.least_per_length(study.candidates, problem.design).items():
             if item:
                 rows.append([f"{length:g}", f"{item.size.w:g}", f"{item.area:.2f}",
                              f"{item.gm_over_id:.2f}", figure(problem, item.sigma)])
@@ -265,9 +276,9 @@ def page(studies, mismatches, points, sweep, offset, monte_carlo, sensitivity, m
                "Bench over hand (%)", "Verdict"], rows))
     if misses:
         add(f"The bench figure misses its target for {', '.join(misses)}. The hand figure "
-            f"meets it, and the gap lies inside the spread of a 40-sample estimate. The miss "
-            f"stays in the sign-off report as a missed stretch row, and the unit is not "
-            f"resized to move one draw of 40 samples.\n")
+            f"meets the design sigma, so the draw lies past the margin kept for the spread of "
+            f"a 40-sample estimate. The miss stays in the sign-off report as a missed "
+            f"stretch row.\n")
     return "\n".join(out)
 
 

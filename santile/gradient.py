@@ -13,7 +13,7 @@ UNIT = primitives.MIRROR_UNIT
 INPUT_CURRENT = 1e-6        # into the diode-connected input, A
 OUTPUT_VOLTAGE = 0.6        # output held here, V
 TT = spice.Point(("tt",), "tt", 1.2, 27.0)
-PITCH = (5.89, 1.0)         # site pitch of the 1:4 mirror, um
+PITCH = (6.89, 1.0)         # site pitch of the 1:4 mirror, um
 SLOPE = 1.4e-4              # threshold gradient of the check, V/um
 
 

@@ -20,6 +20,8 @@ SERVO = 1e3                                 # servo slope, 1/V
 DRAIN_ERROR = 0.005                         # servoed drain, V
 SAMPLES = 200
 SEED = 11
+ROW_SAMPLES = 40                            # samples of a sigma row in signoff
+GUARD = 2.0                                 # standard errors of a 40-sample sigma under the row
 FARTHEST = 6                                # sigma
 MC_FIGURES = ["mc_mean", "mc_sigma", "mc_far"]
 
@@ -54,6 +56,20 @@ def offset_sigma(size, units, gm_over_id, mismatch):
     return math.sqrt(2) * device_sigma(size, units, gm_over_id, mismatch) / gm_over_id
 
 
+def design_sigma(limit, samples=ROW_SAMPLES, guard=GUARD):
+    """Hand sigma that keeps a sigma taken from this many samples under the limit.
+
+    A sample sigma of n samples has a relative standard error of about 1 / sqrt(2 (n - 1)), so
+    a design at the limit itself would miss its row about half the time."""
+    require_positive("limit", limit)
+    check_count("samples", samples)
+    if samples < 2:
+        raise ParameterError(f"samples must be at least 2 for a sample sigma, got {samples}")
+    if not isinstance(guard, (int, float)) or isinstance(guard, bool) or not 0 <= guard < 10:
+        raise ParameterError(f"guard must be from 0 to 10 standard errors, got {guard!r}")
+    return limit / (1 + guard / math.sqrt(2 * (samples - 1)))
+
+
 # PROBLEMS
 @dataclass(frozen=True)
 class Bias:
@@ -69,13 +85,18 @@ class Problem:
     figure: str             # "ratio" or "offset"
     bias: Bias
     devices: tuple          # units of each device
-    target: float           # sigma, relative for a ratio, V for an offset
+    target: float           # sigma row's limit, relative for a ratio, V for an offset
     widths: tuple
     lengths: tuple
 
     @property
     def units(self):
         return sum(self.devices)
+
+    @property
+    def design(self):
+        """The hand sigma the chosen size must meet."""
+        return design_sigma(self.target)
 
     def sigma(self, size, gm_over_id, mismatch):
         if self.figure == "ratio":
@@ -246,7 +267,7 @@ class Study:
 def search(problem, point, folder, mismatch=None, workers=2, mismatch_file=None):
     mismatch = mismatch or sizing.read_mismatch(problem.bias.kind, mismatch_file)
     candidates = screen(problem, point, folder, mismatch, workers)
-    return Study(problem, candidates, least(candidates, problem.target))
+    return Study(problem, candidates, least(candidates, problem.design))
 
 
 # CASCODED MIRROR

@@ -15,9 +15,9 @@ from santile.geometry import Box, snap_up
 from santile.rings import draw_ring
 
 # SIGNED-OFF INSTANCES
-MIRROR_UNIT = MosSize("pmos", w=0.7, l=5.0)     # 1:4 mirrors, 1 uA a unit
+MIRROR_UNIT = MosSize("pmos", w=0.8, l=6.0)     # 1:4 mirrors, 1 uA a unit
 MIRROR_CASCODE = MosSize("pmos", w=2.1, l=0.3)  # cascode of the 1:4 cascoded mirror
-PAIR_UNIT = MosSize("nmos", w=2.3, l=0.75)      # two units a device, 5 uA a device
+PAIR_UNIT = MosSize("nmos", w=5.2, l=0.5)       # two units a device, 5 uA a device
 
 TERMINALS = ("D", "G", "S")
 SIDES = ("up", "down")

@@ -24,20 +24,20 @@ def checked(tmp_path_factory):
 def test_patterns_of_the_check():
     assert INTERDIGITATED.render() == "D B B A B B D"
     assert AT_AN_END.render() == "D A B B B B D"
-    assert INTERDIGITATED.pitch == AT_AN_END.pitch == (5.89, 1.0)
+    assert INTERDIGITATED.pitch == AT_AN_END.pitch == (6.89, 1.0)
 
 
 def test_every_unit_has_its_own_device_and_gate_offset():
     lines = gradient.mirror_lines(AT_AN_END, 1e-4, 3)
     devices = [line for line in lines if line.startswith("X")]
     assert len(devices) == 5
-    assert all(line.endswith("sg13_lv_pmos w=0.7u l=5u ng=1 m=1") for line in devices)
+    assert all(line.endswith("sg13_lv_pmos w=0.8u l=6u ng=1 m=1") for line in devices)
     assert all(" vdd vdd " in line for line in devices)
     offsets = {line.split()[1]: float(line.split()[-1]) for line in lines
                if line.startswith("Vg_")}
-    # A at -2 pitches, B at -1, 0, +1, +2 pitches of 5.89 um
-    assert offsets == pytest.approx({"g_a0_3": -1.178e-3, "g_b0_3": -5.89e-4, "g_b1_3": 0.0,
-                                     "g_b2_3": 5.89e-4, "g_b3_3": 1.178e-3}, abs=1e-12)
+    # A at -2 pitches, B at -1, 0, +1, +2 pitches of 6.89 um
+    assert offsets == pytest.approx({"g_a0_3": -1.378e-3, "g_b0_3": -6.89e-4, "g_b1_3": 0.0,
+                                     "g_b2_3": 6.89e-4, "g_b3_3": 1.378e-3}, abs=1e-12)
     assert all(re.match(r"Vg_\w+ g_\w+ g_3 dc ", line) for line in lines if line.startswith("Vg_"))
     assert "Iin_3 g_3 0 1e-06" in lines and "Vout_3 dout_3 0 0.6" in lines
     drains = {line.split()[0]: line.split()[1] for line in devices}
@@ -46,10 +46,10 @@ def test_every_unit_has_its_own_device_and_gate_offset():
 
 
 def test_placer_figure_by_hand():
-    # gm/ID 5 /V and 1e-4 V/um: A at -11.78 um rises by 5.89e-3, the four B units at a mean
-    # of +2.945 um fall by 1.4725e-3, so the ratio error is -7.3625e-3
-    assert gradient.placer_error(AT_AN_END, 1e-4, 5.0) == pytest.approx(-7.3625e-3, rel=1e-12)
-    assert gradient.placer_error(AT_AN_END, -1e-4, 5.0) == pytest.approx(7.3625e-3, rel=1e-12)
+    # gm/ID 5 /V and 1e-4 V/um: A at -13.78 um rises by 6.89e-3, the four B units at a mean
+    # of +3.445 um fall by 1.7225e-3, so the ratio error is -8.6125e-3
+    assert gradient.placer_error(AT_AN_END, 1e-4, 5.0) == pytest.approx(-8.6125e-3, rel=1e-12)
+    assert gradient.placer_error(AT_AN_END, -1e-4, 5.0) == pytest.approx(8.6125e-3, rel=1e-12)
     assert gradient.placer_error(INTERDIGITATED, 1e-4, 5.0) == 0.0
 
 
@@ -81,7 +81,7 @@ def test_bad_slopes_fail(slope, words):
 
 
 def test_slope_at_the_limit():
-    assert gradient.placer_error(AT_AN_END, 1e-2, 5.0) == pytest.approx(-0.73625)
+    assert gradient.placer_error(AT_AN_END, 1e-2, 5.0) == pytest.approx(-0.86125)
 
 
 # NGSPICE AGAINST THE PLACER

@@ -128,6 +128,36 @@ def test_target_just_met_and_just_missed(sigma, met):
             matching.least(candidates, 0.010)
 
 
+def test_design_sigma_by_hand():
+    # 40 samples: standard error 1/sqrt(78) = 0.11323, two of them: 1 mV over 1.22646
+    assert matching.design_sigma(1e-3) == pytest.approx(1e-3 / (1 + 2 / math.sqrt(78)), rel=1e-12)
+    assert matching.design_sigma(3e-3) == pytest.approx(2.44607e-3, rel=1e-5)
+    assert matching.design_sigma(0.010, guard=0) == 0.010
+    assert matching.design_sigma(0.010, samples=400) > matching.design_sigma(0.010, samples=40)
+    assert matching.PAIR.design < matching.PAIR.target and matching.MIRROR.design < 0.010
+
+
+def test_a_search_meets_the_design_sigma_not_the_limit():
+    # 0.0095 meets the 1 % limit but not the design sigma of 0.8154 %
+    just_under_limit, under_design = item(0.7, 5.0, 0.0095), item(0.8, 6.0, 0.0081)
+    for order in ([just_under_limit, under_design], [under_design, just_under_limit]):
+        assert matching.least(order, matching.MIRROR.design) is under_design
+
+
+@pytest.mark.parametrize("arguments, words", [
+    pytest.param({"limit": 0.0}, "limit", id="zero limit"),
+    pytest.param({"limit": -1e-3}, "limit", id="negative limit"),
+    pytest.param({"limit": 1e-3, "samples": 1}, "samples must be at least 2", id="one sample"),
+    pytest.param({"limit": 1e-3, "samples": 0}, "samples", id="no sample"),
+    pytest.param({"limit": 1e-3, "samples": 40.5}, "samples", id="fraction of a sample"),
+    pytest.param({"limit": 1e-3, "guard": -1}, "guard", id="negative guard"),
+    pytest.param({"limit": 1e-3, "guard": "2"}, "guard", id="text guard"),
+])
+def test_bad_design_sigma_inputs_fail(arguments, words):
+    with pytest.raises(ParameterError, match=words):
+        matching.design_sigma(**arguments)
+
+
 def test_least_per_length():
     rows = [item(0.6, 5.0, 0.011), item(0.7, 5.0, 0.0094), item(0.8, 5.0, 0.009),
             item(8.0, 2.0, 0.0115)]

@@ -6,56 +6,56 @@ S {}
 E {}
 T {PMOS 1:4 mirror: input MA diode-connected, outputs MB1 to MB4 on OUT, dummies MD1 and MD2 on VDD, VSS on the guard ring only} -160 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=MA
-l=5u
-w=0.7u
+l=6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -160 0 0 {name=MB1
-l=5u
-w=0.7u
+l=6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -160 0 0 {name=MB2
-l=5u
-w=0.7u
+l=6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -160 0 0 {name=MB3
-l=5u
-w=0.7u
+l=6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -160 0 0 {name=MB4
-l=5u
-w=0.7u
+l=6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=MD1
-l=5u
-w=0.7u
+l=6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 0 {name=MD2
-l=5u
-w=0.7u
+l=6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos

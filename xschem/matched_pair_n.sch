@@ -6,64 +6,64 @@ S {}
 E {}
 T {NMOS matched pair: MA1 and MA2 on GA and DA, MB1 and MB2 on GB and DB, common source S, dummies MD1 to MD4 on VSS} -160 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MA1
-l=0.75u
-w=2.3u
+l=0.5u
+w=5.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 -160 0 0 {name=MA2
-l=0.75u
-w=2.3u
+l=0.5u
+w=5.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -160 0 0 {name=MB1
-l=0.75u
-w=2.3u
+l=0.5u
+w=5.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -160 0 0 {name=MB2
-l=0.75u
-w=2.3u
+l=0.5u
+w=5.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -160 0 0 {name=MD1
-l=0.75u
-w=2.3u
+l=0.5u
+w=5.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=MD2
-l=0.75u
-w=2.3u
+l=0.5u
+w=5.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -160 0 0 {name=MD3
-l=0.75u
-w=2.3u
+l=0.5u
+w=5.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -160 0 0 {name=MD4
-l=0.75u
-w=2.3u
+l=0.5u
+w=5.2u
 ng=1
 m=1
 model=sg13_lv_nmos
