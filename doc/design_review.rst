@@ -7,7 +7,8 @@ case that fails, its severity, the fix adopted or the reason for none, and the
 test or run that covers it in the repository now, or "not built yet". Figures
 in rows R1 to R6 come from the short ngspice runs of the first review, as
 recorded under the same numbers in the design review of the IDAC6 plan.
-Figures in rows S1 to S3 are worked out from the numbers of the plan.
+Figures in rows S1 to S3 are worked out from the numbers of the plan. R7 and
+R8 were found on the first landed layout.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +71,13 @@ Figures in rows S1 to S3 are worked out from the numbers of the plan.
        second entry fails drc on LU.a. Deleting the drivers' ptap ring fails
        drc on LU.b and the project's LU.b check. latchup.py also measures
        LU.a. idac6_unit is a single site inside its own rings.
-     - idac6_unit sits inside its own ntap and ptap rings.
-       tests/faults/unit_ntap_ring_deleted.patch deletes its ntap ring, with
-       one [[fault]] entry that fails lvs and one that fails drc on LU.a. The
-       array's and the drivers' ring faults, and santile/rules/latchup.py
-       with its tests, are not built yet.
+     - idac6_unit and idac6_array each sit inside their own ntap and ptap
+       rings. tests/faults/unit_ntap_ring_deleted.patch and
+       tests/faults/array_ntap_ring_deleted.patch leave out the ntap
+       diffusion of the cell's inner ring, each with one [[fault]] entry that
+       fails lvs and one that fails drc on LU.a, and signoff's fault check
+       catches all four. The drivers' ring fault and
+       santile/rules/latchup.py with its tests are not built yet.
    * - R4. The sizing expressions as first set up cannot agree with ngspice.
      - The common-source row of M1 with R_D set to the resistance into the
        source of M2 gives 0.663, which is the gain to the drain of M1. The
@@ -163,6 +166,35 @@ Figures in rows S1 to S3 are worked out from the numbers of the plan.
        zero in both orders at each corner and crossing.
      - Not built yet (pending row unbuilt:bench:startup). It comes with the
        bias branch.
+
+   * - R7. Six rows of the first site break LU.a.
+     - The first site, M1 above M2 in 3.27 by 6.69 um, makes six rows 40 um
+       high, so with the ntap ring as the only well tie the middle P+ lies
+       past the kit's LU.a of 20 um from the nearest tap.
+     - medium
+     - The array is turned, so its short side is six site widths. The site
+       is 3.89 by 10 um (M1 0.7/3 um over M2 2.1/0.3 um), and the inside of
+       the array's ntap ring is 28.3 um across, so no P+ lies more than
+       14.2 um from the ring. idac6_unit is the same site in its own
+       rings, so rout measures the array's device. unit_array refuses a
+       short side past twice LU.a before it draws anything. A tap row
+       inside the array is not used, because the ring fault would then
+       escape.
+     - signoff's drc of idac6_array and idac6_unit (LU.a passes on both), the
+       array ring faults above, and the bad-input tests of unit_array. The
+       own LU.a figure comes with santile/rules/latchup.py.
+   * - R8. A lone guard ring cannot pass LVS.
+     - guard_ring_ptap and guard_ring_ntap hold only tap PCells, which
+       extraction treats as wiring, so signoff's lvs reports a schematic
+       without a device, and two 'tool:' rows stood on the pending list.
+     - low
+     - The ring is signed off around devices: matched_pair_n in a ptap ring,
+       and the mirrors, idac6_unit and idac6_array in an ntap ring in their
+       NWell inside a ptap ring. The lone ring cells left the sign-off
+       library and keep their own check.
+     - lvs and drc of the five ringed cells in signoff, the four ring faults
+       above, and ``make rings`` (santile/checks/ring.py) on the lone ring
+       cells, which CI runs before the sign-off.
 
 Findings R1 to R6 came from the review of the plan before any design work,
 in which each case was run briefly on the kit's models. S1 to S3 came from a
