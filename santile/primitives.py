@@ -453,10 +453,7 @@ def unit_array(drawer, name, rows, columns, weights, source, cascode):
     if cascode.w < source.w:
         raise ParameterError(f"cascode w = {cascode.w:g} um is under the source device's "
                              f"{source.w:g} um")
-    reserved = {"VDD", "VSS", "VBP", "VBC"}
-    clash = sorted(reserved & set(weights or {}))
-    if clash:
-        raise ParameterError(f"weights: {', '.join(clash)} name a supply or bias pin of the array")
+    check_array(rows, columns, weights)
 
     # the row pitch comes from a first plan, since every site row holds the same tracks
     trial = place.common_centroid(weights, rows, columns, dummies="ring")
@@ -466,18 +463,95 @@ def unit_array(drawer, name, rows, columns, weights, source, cascode):
              if len(plan.bottoms) > 2 else 1.0)
     pattern = place.common_centroid(weights, rows, columns, dummies="ring", pitch=pitch)
     device_rows, local = array_rows(pattern, weights, source, cascode)
+    core = planned_core(plan_rows(drawer, device_rows, local), device_rows, "VDD", local)
+    check_latchup(drawer.kit, core, columns, rows)
 
     cell = drawer.layout.create_cell(name)
     routed = draw_rows(drawer, cell, device_rows, "VDD", local)
-    check_latchup(drawer.kit, routed["core"], columns, rows)
+    if routed["core"] != core:
+        raise RuntimeError(f"the array core was planned as {core} for the latch-up check and "
+                           f"drawn as {routed['core']}")
     ringed(drawer, cell, routed, "pmos", "VDD")
     signal_pins(drawer, cell, routed, ("VBP", "VBC", *weights))
     return cell, {"pattern": pattern, "routed": routed}
 
 
+ARRAY_PINS = ("VDD", "VSS", "VBP", "VBC")     # supply and bias pins of a unit array
+
+
+def check_array(rows, columns, weights):
+    """Counts the placer can take, named as the array's own parameters, before any cell exists."""
+    place.check_whole("rows", rows, 1)
+    place.check_whole("columns", columns, 1)
+    if not isinstance(weights, dict) or not weights:
+        raise ParameterError(f"weights must be a non-empty dict of net to number of units, "
+                             f"got {weights!r}")
+    for net, units in weights.items():
+        if not isinstance(net, str) or not net or net.split() != [net]:
+            raise ParameterError(f"weights: a net must be a non-empty name without spaces, "
+                                 f"got {net!r}")
+        place.check_whole(f"weights[{net!r}]", units, 1)
+    clash = [net for net in weights if net in (*ARRAY_PINS, place.DUMMY)]
+    if clash:
+        raise ParameterError(f"weights: {', '.join(clash)} cannot name a weight, since "
+                             f"{', '.join(ARRAY_PINS)} are the array's supply and bias pins and "
+                             f"{place.DUMMY} marks a dummy site")
+
+    sites = rows * columns
+    total = sum(weights.values())
+    if total > sites:
+        raise ParameterError(f"weights need {total} unit sites, more than the {sites} active "
+                             f"sites of rows = {rows} by columns = {columns}")
+    # two odd weights share a point-symmetric pair of sites, and a last one needs the centre
+    odd = [net for net, units in weights.items() if units % 2]
+    if len(odd) % 2 and not (rows % 2 and columns % 2):
+        listed = ", ".join(f"{net}:{weights[net]}" for net in odd)
+        raise ParameterError(f"weights {listed} cannot all be placed with their centroids on the "
+                             f"array centre: rows = {rows} by columns = {columns} has no centre "
+                             f"site (that needs both odd), so the number of weights with an odd "
+                             f"count must be even, and here it is {len(odd)}")
+
+
+def planned_core(plan, rows, supply, local):
+    """The core box (nm) that draw_rows will return for these rows, reckoned from the plan."""
+    local = set(local)
+    extents, drains = [], []
+    for index, row in enumerate(rows):
+        shape = plan.shapes[index]
+        lefts = []
+        for column in range(len(row.labels)):
+            if row.under_drain:
+                centre = drains[column]
+                lefts.append(centre + shape.source - shape.width if row.flip
+                             else centre - shape.source)
+            else:
+                lefts.append(column * plan.pitch)
+        drains = [left + shape.width - shape.drain if row.flip else left + shape.drain
+                  for left in lefts]
+        extents += [(left, left + shape.width) for left in lefts]
+    left = min(low for low, _ in extents)
+    right = max(high for _, high in extents)
+
+    # straps for nets on more than one track
+    used = {}
+    for index, row in enumerate(rows):
+        for label in row.labels:
+            for side in SIDES:
+                for terminal in facing(row, side):
+                    net = row.nets[label][terminal]
+                    if net in local or (terminal == "G" and tied(row, label)):
+                        continue
+                    channel = index if side == "up" else index + 1
+                    used.setdefault(net, set()).add((channel, side))
+    strapped = [net for net, tracks in used.items() if len(tracks) > 1 and net != supply]
+    _, outer = route.plan_straps(plan.rules, strapped, right)
+    return Box(left, plan.channels[-1].bottom, max(right, outer), plan.channels[0].top)
+
+
 def check_latchup(kit, core, columns, rows):
     """The ntap ring is the array's only well tie, so every P+ diffusion inside must lie within
-    LU.a of it: half the short side of the ring's inside may not pass that distance."""
+    LU.a of it: half the short side of the ring's inside may not pass that distance. The core
+    is the planned one, so the check runs before anything is drawn."""
     inner = guard_ring.plan_ring(kit, "ntap", core)
     inside = Box(inner.bars[2].right, inner.bars[0].top, inner.bars[3].left, inner.bars[1].bottom)
     short = min(inside.width, inside.height)
