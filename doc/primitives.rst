@@ -13,17 +13,18 @@ Cells
 ===================  ========================  ================================================  ===========
 Cell                 Pins (schematic order)    Devices                                           Unit (um)
 ===================  ========================  ================================================  ===========
-current_mirror_1x4   VDD VSS IN OUT            A (input, diode) and B1 to B4 (output), 2 dummies  pmos 0.7/5
-cascoded_mirror_1x4  VDD VSS VBC IN OUT        the same, each unit over its own cascode on VBC,  pmos 0.7/5,
+current_mirror_1x4   VDD VSS IN OUT            A (input, diode) and B1 to B4 (output), 2 dummies  pmos 0.8/6
+cascoded_mirror_1x4  VDD VSS VBC IN OUT        the same, each unit over its own cascode on VBC,  pmos 0.8/6,
                                                4 dummies                                         pmos 2.1/0.3
-matched_pair_n       VSS S GA GB DA DB         A1, A2 on GA and DA, B1, B2 on GB and DB,         nmos 2.3/0.75
+matched_pair_n       VSS S GA GB DA DB         A1, A2 on GA and DA, B1, B2 on GB and DB,         nmos 5.2/0.5
                                                sources on S, 4 dummies
 ===================  ========================  ================================================  ===========
 
-The unit sizes are the least gate area that meets a stated sigma (1 % of the mirror ratio, 3 mV
-of pair offset), from doc/primitive_sizing.rst. In the cascoded mirror, VBC must sit 120 mV
-under IN, which keeps every device at least 57 mV above saturation at every corner with the
-output at 0.4 V (same page). With the output at 0.6 V no VBC offset keeps the output stack
+The unit sizes are the least gate area whose hand sigma keeps the 40-sample sigma row under
+its limit (1 % of the mirror ratio, 3 mV of pair offset) by two standard errors of the
+estimate, from doc/primitive_sizing.rst. In the cascoded mirror, VBC must sit 120 mV under IN,
+which keeps every device at least 54 mV above saturation at every corner with the output at
+0.4 V (same page). With the output at 0.6 V no VBC offset keeps the output stack
 saturated at 1.08 V and 125 C, so the output must stay at about 0.45 V or lower at low supply.
 
 How the cells are drawn

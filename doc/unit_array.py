@@ -10,10 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santile import geometry, idac6, place  # noqa: E402
+from santile import geometry, idac6  # noqa: E402
 from santile import kit as kits  # noqa: E402
 from santile.draw import Drawer  # noqa: E402
-from santile.pages import literal, revision, table  # noqa: E402
+from santile.pages import revision, table  # noqa: E402
 
 PAGE = "doc/unit_array.rst"
 COMMAND = ("KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r "
@@ -103,14 +103,11 @@ def page(found, made):
         f"{len(pattern.rows[0])} by {len(pattern.rows)} sites. A site is {site_w:g} um wide "
         f"and {site_h:g} um high. Bits 1 to 5 have their centroid on the array centre. Bit 0 "
         f"and the reference unit sit on two sites next to the centre, point-symmetric to each "
-        f"other. The top row below is the top of the drawn array (D is a dummy).\n")
-    add(literal(pattern.render()))
-    offsets = [[label, str(counts[label]), f"{pattern.centroid_offset(label)[0]:+.3f}",
-                f"{pattern.centroid_offset(label)[1]:+.3f}"] for label in idac6.WEIGHTS]
-    add(table(["Weight", "Units", "Centroid dx (um)", "Centroid dy (um)"], offsets))
-    add("A row holds only four active sites, so no row holds units of every bit. Every "
-        "channel still carries all seven weight tracks, and doc/array_gradient.rst gives the "
-        "systematic DNL and INL of this pattern under a linear and a bowl gradient.\n")
+        f"other. doc/array_gradient.rst gives the drawn pattern and each weight's centroid "
+        f"offset.\n")
+    add("A row holds only four active sites, so no row holds units of every bit, and every "
+        "channel still carries all seven weight tracks. doc/array_gradient.rst also gives the "
+        "systematic DNL and INL of the pattern under linear and bowl gradients.\n")
 
     add("Area\n----\n")
     add(f"The gate area of a unit is {gate:.2f} um2 ({idac6.SOURCE.w:g}/{idac6.SOURCE.l:g} um "

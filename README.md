@@ -11,12 +11,15 @@ What is built so far:
 
 | Cell | What it is |
 |---|---|
-| idac6_unit | one unit site of the IDAC6 array (source M1 0.7/3.0 um, cascode M2 2.1/0.3 um) inside its own ntap and ptap rings |
-| current_mirror_1x4 | PMOS 1:4 current mirror, units 0.7/5 um interdigitated as D B B A B B D, in ntap and ptap rings |
+| idac6_unit | one site of the IDAC6 array (source M1 0.7/3.0 um over cascode M2 2.1/0.3 um) inside its own ntap and ptap rings |
+| idac6_array | the IDAC6 unit-current-source array: bits 0 to 5 (1 to 32 units) and the reference unit on 4 by 16 active sites in common centroid, inside a ring of dummy sites and ntap and ptap rings |
+| current_mirror_1x4 | PMOS 1:4 current mirror, units 0.8/6 um interdigitated as D B B A B B D, in ntap and ptap rings |
 | cascoded_mirror_1x4 | the same mirror with a 2.1/0.3 um cascode under every unit, gates on VBC |
-| matched_pair_n | NMOS pair of two 2.3/0.75 um units a device, cross-coupled with dummies, in a ptap ring |
-| guard_ring_ptap | a ptap guard ring on VSS around an 8 by 4 um inside |
-| guard_ring_ntap | an ntap guard ring in its NWell on VDD around an 8 by 4 um inside |
+| matched_pair_n | NMOS pair of two 5.2/0.5 um units a device, cross-coupled with dummies, in a ptap ring |
+
+The guard ring primitive is signed off around the devices of these cells. The lone ring cells
+guard_ring_ptap and guard_ring_ntap are still built, and `make rings` checks them with the
+project's own ring check, because a ring without a device gives LVS nothing to compare.
 
 The unit sizes come from the sizing study, which judges a grid of sizes in circuit at every
 corner and crossing with the single-transistor expressions of santile/expressions.py and
@@ -25,7 +28,9 @@ runs it (11 minutes with six workers at 9b157d2) and writes doc/sizing_study.rst
 the choice and its reasons. The primitives are placed by santile/place.py and routed by
 santile/route.py; doc/primitives.rst is their datasheet, doc/primitive_sizing.rst sizes their
 units (`python3 doc/primitive_sizing.py`, under a minute) and doc/placement.rst gives their
-gradient figures (`python3 doc/placement.py`). doc/design_review.rst lists the findings of the
+gradient figures (`python3 doc/placement.py`). doc/unit_array.rst is the datasheet of the
+array and doc/array_gradient.rst gives its systematic DNL and INL under gradients, each with the
+command that writes it. doc/design_review.rst lists the findings of the
 plan's reviews with what covers each. The parts of the specification that are not built or not
 met stand in signoff/pending.
 
