@@ -18,11 +18,12 @@ TOLERANCE = 0.15            # Monte Carlo against the hand figure
 
 # Figures of a sign-off run, entered by hand as (figure, unit) with the run that made them;
 # None leaves the cell blank.
-BENCH_RUN = None
+BENCH_RUN = ("``signoff run signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone "
+             "of commit 8f299d5")
 BENCH_FIGURES = {
-    "current_mirror_1x4": None,
-    "cascoded_mirror_1x4": None,
-    "matched_pair_n": None,
+    "current_mirror_1x4": (0.719, "%"),
+    "cascoded_mirror_1x4": (0.725, "%"),
+    "matched_pair_n": (2.112, "mV"),
 }
 
 

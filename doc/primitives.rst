@@ -52,49 +52,49 @@ Figures
 -------
 
 From ``signoff run signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone of commit
-31dc743. Every cell passed drc, lvs and pex there. The sigma rows are 40 mismatch samples at tt
+8f299d5. Every cell passed drc, lvs and pex there. The sigma rows are 40 mismatch samples at tt
 on the extracted cells. The nominal ratio and output resistance rows ran at all nine corners
 of signoff/idac6.toml, and the pair's nominal offset at tt.
 
 ===================  ===========  =============  ==========  ================================  ==========================
 Cell                 Size (um)    Area (um2)     Wiring fF   Figure                            Value
 ===================  ===========  =============  ==========  ================================  ==========================
-current_mirror_1x4   47.87x10.40  497.85         45.8        ratio error, nominal              -0.94 % (slow) to +0.10 %
-                                                             ratio sigma                       0.860 % (target 1 %)
-cascoded_mirror_1x4  47.87x14.85  710.87         62.4        ratio error, nominal              -0.030 % to +0.038 %
-                                                             ratio sigma                       0.999 % (target 1 %)
-                                                             output resistance                 88.6 MOhm (slow) to 172.6
-matched_pair_n       11.68x16.13  188.40         31.6        offset, nominal                   0 mV
-                                                             offset sigma                      3.148 mV (target 3 mV)
+current_mirror_1x4   54.87x10.00  548.70         43.4        ratio error, nominal              -0.98 % (slow) to +0.07 %
+                                                             ratio sigma                       0.719 % (limit 1 %)
+cascoded_mirror_1x4  54.87x13.95  765.44         51.5        ratio error, nominal              -0.041 % to +0.027 %
+                                                             ratio sigma                       0.725 % (limit 1 %)
+                                                             output resistance                 86.0 MOhm (slow) to 185.4
+matched_pair_n       10.68x20.93  223.53         29.6        offset, nominal                   0 mV
+                                                             offset sigma                      2.112 mV (limit 3 mV)
 ===================  ===========  =============  ==========  ================================  ==========================
 
-The pair's offset sigma of 3.148 mV misses its 3 mV target by 5 %. The hand figure is
-2.981 mV and 200 Monte Carlo samples give 2.876 mV (doc/primitive_sizing.rst), so the gap lies
-within the spread of a 40-sample estimate, whose relative standard error is about 11 %. The
-row is a stretch row and stays printed as missed.
+The plain mirror's nominal ratio error reaches -0.98 % at slow (1.08 V, 125 C), close to its
+1 % row. It comes from channel-length modulation: at 1.08 V the output, held at 0.6 V, has
+only 0.48 V of drain voltage, well under the diode input's. The cascoded mirror removes it.
 
 Output resistance of the cascoded mirror by corner (MOhm), same run:
 
 =====  =====  =====  =======  ======  ==========  ==========  =====  =====
 tt     slow   fast   ss_cold  ff_hot  ss_rc_fast  ff_rc_slow  sf     fs
 =====  =====  =====  =======  ======  ==========  ==========  =====  =====
-158.7  88.6   172.6  122.5    91.2    88.6        172.6       155.9  160.0
+165.9  86.0   185.4  128.7    89.9    86.0        185.4       163.6  167.0
 =====  =====  =====  =======  ======  ==========  ==========  =====  =====
 
 Area
 ----
 
-The guard rings and their clearances take most of the mirrors' area. The box that holds the rows and
-channels (measured on the drawn cells at 31dc743) is 41.73 by 4.26 um in the mirror (36 % of
-its area), 41.73 by 8.71 um in the cascoded mirror (51 %) and 9.06 by 13.51 um in the pair
-(65 %). Each PMOS cell pays for two rings, the ntap ring with its 0.74 um clearance and NWell
-overlap, and the ptap ring outside it. In the pair, the channels are 7.63 um of the 13.51 um
-height, because the channel between the rows holds the source, both drains and VSS twice, once
-for each row. The mirrors are long because the 5 um unit length sets a site pitch of 5.89 um
-along the row, and in the cascoded mirror the short cascodes leave most of their row empty.
+The guard rings and their clearances take most of the mirrors' area. The box that holds the
+rows and channels (measured on the drawn cells at 8f299d5) is 48.73 by 3.86 um in the mirror
+(34 % of its area), 48.73 by 7.81 um in the cascoded mirror (50 %) and 8.06 by 18.31 um in the
+pair (66 %). Each PMOS cell pays for two rings, the ntap ring with its 0.74 um clearance and
+NWell overlap, and the ptap ring outside it. In the pair, the channels are 6.63 um of the
+18.31 um height, because the channel between the rows holds the source, both drains and VSS
+twice, once for each row. The mirrors are long because the 6 um unit length sets a site pitch
+of 6.89 um along the row, and in the cascoded mirror the short cascodes leave most of their
+row empty.
 
-The active gate area is 17.5 um2 in the mirror, 20.65 um2 in the cascoded mirror and 6.9 um2
-in the pair, against 497.85, 710.87 and 188.40 um2 of cell.
+The active gate area is 24.0 um2 in the mirror, 27.15 um2 in the cascoded mirror and 10.4 um2
+in the pair, against 548.70, 765.44 and 223.53 um2 of cell.
 
 Placement figures
 -----------------
@@ -102,5 +102,5 @@ Placement figures
 doc/placement.rst gives each primitive's centroid offsets and its errors under a linear and a
 quadratic gradient, and the check of the mirror's linear-gradient figure against ngspice.
 Every pattern here cancels a linear gradient. A quadratic gradient of 1e-5 /um2 leaves the
-mirror ratio 0.087 % off, because the single input unit sits at the centre and the outputs
+mirror ratio 0.119 % off, because the single input unit sits at the centre and the outputs
 around it.

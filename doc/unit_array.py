@@ -20,8 +20,21 @@ COMMAND = ("KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r "
            "doc/unit_array.py")
 
 # Figures of a sign-off run, entered by hand with the run that made them; None leaves them out.
-SIGNOFF_RUN = None
-SIGNOFF_FIGURES = None
+SIGNOFF_RUN = ("``signoff run signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone "
+               "of commit 8f299d5")
+SIGNOFF_FIGURES = [
+    ("idac6_array drc, lvs, pex", "passed, 697.5 fF of wiring"),
+    ("idac6_array area", "6145.8 um2"),
+    ("unit sigma, bit 0, 40 samples at tt", "1.040 % (row limit 1.2 %)"),
+    ("unit current error, nominal, nine corners", "-0.125 % (ff_hot) to -0.016 % (ss_cold)"),
+    ("array_ntap_ring_deleted", "caught: lvs of idac6_array fails"),
+    ("array_ntap_ring_deleted_latchup", "caught: drc of idac6_array fails on LU.a"),
+    ("idac6_unit drc, lvs, pex", "passed, 10.03 x 12.85 um, 128.89 um2, 5.1 fF of wiring"),
+]
+ROUT = {"tt": 673.6, "slow": 396.3, "fast": 744.4, "ss_cold": 327.2, "ff_hot": 592.5,
+        "ss_rc_fast": 396.3, "ff_rc_slow": 744.4, "sf": 709.5, "fs": 625.1}
+HAND_SIGMA = 1.139          # unit sigma by hand at tt, %, from doc/unit_sizing.rst
+BENCH_SIGMA = 1.040         # the same run's array_unit_sigma, %
 
 
 def um(nm):
@@ -144,6 +157,15 @@ def page(found, made):
     else:
         add(f"From {SIGNOFF_RUN}.\n")
         add(table(["Figure", "Value"], [[name, value] for name, value in SIGNOFF_FIGURES]))
+        add(f"The bench reads bit 0's current against a reference of kit devices without "
+            f"mismatch, with every drain of the array at VBP, so a sample's spread is that of "
+            f"one unit. Its sigma of {BENCH_SIGMA:.3f} % lies {100 * (BENCH_SIGMA / HAND_SIGMA - 1):+.1f} % "
+            f"from the hand figure of {HAND_SIGMA:.3f} % in doc/unit_sizing.rst, inside the "
+            f"spread of a 40-sample estimate (about 11 %). The unit keeps the sizes of the "
+            f"sizing study, whose hand figure sits only 5 % under the row's 1.2 %, so another "
+            f"draw of 40 samples could miss the row.\n")
+        add("Output resistance of idac6_unit by corner (MOhm), the rout row, same run:\n")
+        add(table(list(ROUT), [[f"{value:.1f}" for value in ROUT.values()]]))
 
     add(f"The geometry on this page comes from one run of ``{COMMAND}`` on {made}.\n")
     return "\n".join(out)

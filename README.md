@@ -65,7 +65,8 @@ installs with it; the tests need `pytest`.
 ## CI time
 
 One whole `bash .ci/run` on a clean clone, with an empty HOME and on two cores
-(`taskset -c 0,1`), took 2 min 25 s at commit 31dc743: 79 s of tests, and 66 s for the install, the build and
-the sign-off with its benches, 40-sample matching rows and three planted faults. It is to be timed again
+(`taskset -c 0,1`), took 2 min 21 s at commit 8f299d5: 68 s of tests, and 73 s for the install, the build and
+the sign-off with its benches, 40-sample matching rows and five planted faults. It is to be timed again
 before each change that adds a bench; the budget is 60 minutes. The sizing studies
-(`make sizing`, doc/primitive_sizing.py, doc/placement.py) are not part of CI.
+(`make sizing`, doc/primitive_sizing.py, doc/placement.py, doc/array_gradient.py) and the
+array datasheet (doc/unit_array.py) are not part of CI.
