@@ -336,6 +336,16 @@ def signal_pins(drawer, cell, routed, nets):
         drawer.pin(cell, net, Box(left, track.bottom, left + rules.line, track.top), "Metal2")
 
 
+def check_cascode_pair(what, source, cascode):
+    """PMOS source devices under PMOS cascodes at least as wide."""
+    for size, role in ((source, "source"), (cascode, "cascode")):
+        if size.kind != "pmos":
+            raise ParameterError(f"{what} is PMOS, got a {size.kind} {role}")
+    if cascode.w < source.w:
+        raise ParameterError(f"cascode w = {cascode.w:g} um is under the source device's "
+                             f"{source.w:g} um")
+
+
 # PRIMITIVES
 def current_mirror(drawer, name, unit, ratio=4):
     """PMOS 1:N mirror: input A diode-connected on IN, N output units B on OUT, interdigitated,
@@ -357,12 +367,7 @@ def cascoded_mirror(drawer, name, source, cascode, ratio=4):
     """PMOS 1:N low-voltage cascode mirror: a row of source devices over a row of cascodes in
     the same interdigitated order, each cascode's source under its source device's drain,
     cascode gates on VBC."""
-    for size, what in ((source, "source"), (cascode, "cascode")):
-        if size.kind != "pmos":
-            raise ParameterError(f"the cascoded mirror is PMOS, got a {size.kind} {what}")
-    if cascode.w < source.w:
-        raise ParameterError(f"cascode w = {cascode.w:g} um is under the source device's "
-                             f"{source.w:g} um")
+    check_cascode_pair("the cascoded mirror", source, cascode)
     pattern = place.interdigitate({"A": 1, "B": ratio})
     labels = pattern.rows[0]
     top_nets, bottom_nets, local = {}, {}, []
@@ -447,12 +452,7 @@ def unit_array(drawer, name, rows, columns, weights, source, cascode):
     rows x columns active sites, one ring of dummy sites around them (every terminal on VDD),
     all in one NWell whose only tie is an ntap ring on VDD, inside a ptap ring on VSS. Each
     weight's cascode drains meet on its own net; VBP and VBC run along every row."""
-    for size, what in ((source, "source"), (cascode, "cascode")):
-        if size.kind != "pmos":
-            raise ParameterError(f"the unit array is PMOS, got a {size.kind} {what}")
-    if cascode.w < source.w:
-        raise ParameterError(f"cascode w = {cascode.w:g} um is under the source device's "
-                             f"{source.w:g} um")
+    check_cascode_pair("the unit array", source, cascode)
     check_array(rows, columns, weights)
 
     # the row pitch comes from a first plan, since every site row holds the same tracks
