@@ -280,8 +280,8 @@ def hand(problem, size, folder):
     return problem.sigma(size, figure.gm / figure.ids, sizing.read_mismatch(problem.bias.kind))
 
 
-@pytest.mark.xfail(strict=True, reason="100 samples at seed 11 give 0.780 % against 0.936 % by "
-                   "hand (-16.7 %); 200 samples give 0.840 % and 1000 give 0.868 %")
+@pytest.mark.xfail(strict=True, reason="100 samples at seed 11 give 0.663 % against 0.796 % by "
+                   "hand (-16.8 %); 200 samples give 0.713 % and 1000 give 0.737 %")
 def test_mirror_ratio_by_monte_carlo(tmp_path):
     expected = hand(matching.MIRROR, matching.MIRROR_UNIT, tmp_path / "op")
     mean, sigma = matching.monte_carlo_ratio(matching.MIRROR_UNIT, typical(), tmp_path / "mc",
