@@ -11,42 +11,9 @@ import klayout.db as db
 
 from santile import kit as kits
 from santile.errors import KitError
+from santile.rules.layout import labels, load_cell, region
 
 KINDS = ("ptap", "ntap")
-
-
-def load_cell(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise ValueError(f"{path} has no cell {name}")
-    return layout, cell
-
-
-def region(layout, cell, kit, name):
-    number, datatype = kit.layer(name)
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    result = db.Region(cell.begin_shapes_rec(index))
-    result.merge()
-    return result
-
-
-def labels(layout, cell, kit, name):
-    number, datatype = kit.layer(name)
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return []
-    return [(shape.text_string, shape.text_pos) for shape in cell.shapes(index).each()
-            if shape.is_text()]
 
 
 def check_ring(path, name, kind, net, kit=None):

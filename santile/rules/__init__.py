@@ -1,0 +1,1 @@
+"""The project's own measurements of kit rules on built layouts."""
