@@ -5,7 +5,6 @@ A ring holds no device, so signoff's lvs has nothing to match; this check stands
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
