@@ -13,7 +13,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard santile/*.py)
 
-.PHONY: all layout netlist rings signoff test sizing clean
+.PHONY: all layout netlist rings rules signoff test sizing clean
 
 all: layout netlist
 
@@ -42,7 +42,16 @@ rings: $(GDS)
 	$(PYTHON) -m santile.checks.ring build/gds/guard_ring_ptap.gds guard_ring_ptap ptap VSS
 	$(PYTHON) -m santile.checks.ring build/gds/guard_ring_ntap.gds guard_ring_ntap ntap VDD
 
-signoff: layout netlist rings
+# own latch-up and wide-metal spacing measurements on every built cell; every cell is
+# measured, and any failure fails the target
+rules: $(GDS)
+	@status=0; for cell in $(CELLS); do \
+	  echo "--- $$cell"; \
+	  $(PYTHON) -m santile.rules.latchup build/gds/$$cell.gds $$cell || status=1; \
+	  $(PYTHON) -m santile.rules.wide_space build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
+signoff: layout netlist rings rules
 	signoff run signoff/idac6.toml
 
 test:

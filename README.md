@@ -38,7 +38,7 @@ met stand in signoff/pending.
 
 Two commands, from the repository's root:
 
-    make signoff    # builds every layout and netlist, runs the own ring check and the sign-off
+    make signoff    # builds every layout and netlist, runs the own checks and the sign-off
     make test       # runs the tests
 
 `bash .ci/run` installs the Python package and pytest, then runs both.
