@@ -76,8 +76,12 @@ R8 were found on the first landed layout.
        tests/faults/array_ntap_ring_deleted.patch leave out the ntap
        diffusion of the cell's inner ring, each with one [[fault]] entry that
        fails lvs and one that fails drc on LU.a, and signoff's fault check
-       catches all four. The drivers' ring fault and
-       santile/rules/latchup.py with its tests are not built yet.
+       catches all four. santile/rules/latchup.py measures LU.a and LU.b on
+       every built cell in CI (doc/primitives.rst, "Own rule checks"), and
+       tests/test_latchup.py shows it failing LU.a on the array's ring
+       fault and LU.b on tests/faults/pair_ptap_ring_deleted.patch, which
+       signoff's fault check catches on lvs and on LU.b as well. The
+       drivers' ring fault is not built yet.
    * - R4. The sizing expressions as first set up cannot agree with ngspice.
      - The common-source row of M1 with R_D set to the resistance into the
        source of M2 gives 0.663, which is the gain to the drain of M1. The
@@ -181,8 +185,8 @@ R8 were found on the first landed layout.
        inside the array is not used, because the ring fault would then
        escape.
      - signoff's drc of idac6_array and idac6_unit (LU.a passes on both), the
-       array ring faults above, and the bad-input tests of unit_array. The
-       own LU.a figure comes with santile/rules/latchup.py.
+       array ring faults above, the bad-input tests of unit_array, and the
+       own LU.a figure of the array, 14.16 um (doc/primitives.rst).
    * - R8. A lone guard ring cannot pass LVS.
      - guard_ring_ptap and guard_ring_ntap hold only tap PCells, which
        extraction treats as wiring, so signoff's lvs reports a schematic

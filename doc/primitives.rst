@@ -96,6 +96,50 @@ row empty.
 The active gate area is 24.0 um2 in the mirror, 27.15 um2 in the cascoded mirror and 10.4 um2
 in the pair, against 548.70, 765.44 and 223.53 um2 of cell.
 
+Own rule checks
+---------------
+
+santile/rules/latchup.py and santile/rules/wide_space.py measure two groups of the kit's rules
+on every built cell, in ``make rules``, which CI runs before the sign-off. The latch-up figure
+is the farthest point of each P+ Activ shape in NWell from a tie in the same NWell (LU.a) and
+of each N+ Activ shape outside NWell from a substrate tie (LU.b). The kit's deck flags a shape
+only when no part of it lies within 20 um, so the own figure is the stricter one. The spacing
+figure is the least space, less the rule's value, between a line and a facing line wider than
+the rule's width over a run above its limit. These are M1.e and M1.f, M2.e to M5.f and TM2.bR,
+the last with its values taken from the kit's rule deck, because the technology parameters do
+not hold it.
+
+From ``make rules`` as ``bash .ci/run`` ran it on a clean clone of commit 1c6acca:
+
+===================  ====================  ====================  ==================  ========================
+Cell                 LU.a worst (um)       LU.b worst (um)       M1.e least margin   Other spacing rules
+===================  ====================  ====================  ==================  ========================
+idac6_unit           2.610                 nothing to judge      0.520 um            nothing to judge
+idac6_array          14.160                nothing to judge      0.520 um            nothing to judge
+current_mirror_1x4   2.670                 nothing to judge      0.520 um            nothing to judge
+cascoded_mirror_1x4  4.010                 nothing to judge      0.520 um            nothing to judge
+matched_pair_n       nothing to judge      4.460                 0.285 um            nothing to judge
+guard_ring_ptap      nothing to judge      nothing to judge      over 2 um           nothing to judge
+guard_ring_ntap      nothing to judge      nothing to judge      over 2 um           nothing to judge
+===================  ====================  ====================  ==================  ========================
+
+The limit is 20 um for both latch-up rules. Each LU figure has nothing to judge where a cell
+holds no shape of that kind (no N+ Activ outside NWell in the PMOS cells, no P+ Activ in NWell
+in the pair and the rings). Each spacing rule other than M1.e has nothing to judge because the
+router draws every line 0.29 um wide, under the 0.39 um of Mn.e, and no cell uses Metal4 or
+above. The M1.e pairs are the Metal1 of the two guard rings, 0.74 um apart in the PMOS cells.
+In the pair they are the ring and a 0.72 um wide Metal1 piece at the end of the rows inside it, 0.505 um apart. The
+array's LU.a figure is half the 28.32 um inside of its ntap ring, which is the figure that
+unit_array's own size check works from.
+
+The kit's deck builds the wide part of a layer as the layer opened by half the width, then
+checks the separation between the layer and that part. A line's outline lies on its own wide
+part's outline, and KLayout takes those edges as a shield, so the deck does not see two wide
+lines that face each other, or a notch. On drawn cases the deck passed a Metal1 notch at
+0.20 um, two wide Metal1 lines 0.20 um apart and a Metal2 notch at 0.23 um, all of which the own
+check fails (tests/test_wide_space.py). On the cells above the two agree, and the kit's deck
+finds no violation.
+
 Placement figures
 -----------------
 

@@ -30,7 +30,9 @@ santile/route.py; doc/primitives.rst is their datasheet, doc/primitive_sizing.rs
 units (`python3 doc/primitive_sizing.py`, under a minute) and doc/placement.rst gives their
 gradient figures (`python3 doc/placement.py`). doc/unit_array.rst is the datasheet of the
 array and doc/array_gradient.rst gives its systematic DNL and INL under gradients, each with the
-command that writes it. doc/design_review.rst lists the findings of the
+command that writes it. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
+the latch-up and wide-metal spacing rules; `make rules` runs them on every built cell before the
+sign-off, and doc/primitives.rst gives each cell's figures. doc/design_review.rst lists the findings of the
 plan's reviews with what covers each. The parts of the specification that are not built or not
 met stand in signoff/pending.
 
@@ -65,8 +67,8 @@ installs with it; the tests need `pytest`.
 ## CI time
 
 One whole `bash .ci/run` on a clean clone, with an empty HOME and on two cores
-(`taskset -c 0,1`), took 2 min 21 s at commit 8f299d5: 68 s of tests, and 73 s for the install, the build and
-the sign-off with its benches, 40-sample matching rows and five planted faults. It is to be timed again
+(`taskset -c 0,1`), took 2 min 52 s at commit 1c6acca: 76 s of tests, and 96 s for the install, the build,
+the own rule checks and the sign-off with its benches, 40-sample matching rows and seven planted faults. It is to be timed again
 before each change that adds a bench; the budget is 60 minutes. The sizing studies
 (`make sizing`, doc/primitive_sizing.py, doc/placement.py, doc/array_gradient.py) and the
 array datasheet (doc/unit_array.py) are not part of CI.
