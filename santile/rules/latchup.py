@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -7,8 +6,7 @@ import klayout.db as db
 import numpy as np
 
 from santile import kit as kits
-from santile.errors import KitError
-from santile.rules.layout import LayoutError, load_cell, region
+from santile.rules.layout import LayoutError, command, load_cell, region
 
 TOLERANCE = 0.001          # um, on each shape's farthest distance
 PAIRS = 1 << 18            # cell-tie pairs a numpy step
@@ -230,20 +228,8 @@ def check_latchup(path, name, kit=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="measure the latch-up rules LU.a and LU.b on a built cell")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    args = parser.parse_args(argv)
-    try:
-        kit = kits.load(args.kit)
-        verdicts = check_latchup(args.gds, args.cell, kit)
-    except (OSError, ValueError, KitError) as error:
-        print(f"latchup {args.cell}: cannot check: {error}")
-        return 2
-    for verdict in verdicts:
-        print(verdict.line())
-    return 0 if all(verdict.passed for verdict in verdicts) else 1
+    return command("latchup", "measure the latch-up rules LU.a and LU.b on a built cell",
+                   lambda gds, cell, kit: check_latchup(gds, cell, kits.load(kit)), argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Reading a built cell's shapes by the kit's layer names."""
 
+import argparse
 from pathlib import Path
 
 import klayout.db as db
@@ -47,4 +48,22 @@ def labels(layout, cell, kit, name):
             if shape.is_text()]
 
 
-__all__ = ["KitError", "LayoutError", "labels", "load_cell", "region"]
+def command(label, description, measure, argv=None):
+    """GDS CELL [--kit NAME] for an own check whose measure(gds, cell, kit name) returns results
+    with line() and passed; exits 0 when all pass, 1 on a failure, 2 when it cannot check."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    args = parser.parse_args(argv)
+    try:
+        results = measure(args.gds, args.cell, args.kit)
+    except (OSError, ValueError, KitError) as error:
+        print(f"{label} {args.cell}: cannot check: {error}")
+        return 2
+    for result in results:
+        print(result.line())
+    return 0 if all(result.passed for result in results) else 1
+
+
+__all__ = ["KitError", "LayoutError", "command", "labels", "load_cell", "region"]

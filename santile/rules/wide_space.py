@@ -1,4 +1,3 @@
-import argparse
 import json
 import sys
 from dataclasses import dataclass
@@ -7,7 +6,7 @@ import klayout.db as db
 
 from santile import kit as kits
 from santile.errors import KitError
-from santile.rules.layout import load_cell, region
+from santile.rules.layout import command, load_cell, region
 
 WINDOW = 2.0  # um searched beyond each rule value
 RUN_STEP = 0.001  # um added to the run limit, as the deck's projection_limits does
@@ -51,6 +50,10 @@ class Result:
     @property
     def failed(self):
         return self.space is not None and round(self.space * 1e6) < round(self.value * 1e6)
+
+    @property
+    def passed(self):
+        return not self.failed
 
     def line(self):
         name = f"{self.rule.name:<6}"
@@ -208,19 +211,8 @@ def check_wide_space(path, name, kit=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="least margins to the wide-line spacing rules")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    args = parser.parse_args(argv)
-    try:
-        results = check_wide_space(args.gds, args.cell, args.kit)
-    except (OSError, ValueError, KitError) as error:
-        print(f"wide space {args.cell}: cannot check: {error}")
-        return 2
-    for result in results:
-        print(result.line())
-    return 1 if any(result.failed for result in results) else 0
+    return command("wide space", "least margins to the wide-line spacing rules",
+                   check_wide_space, argv)
 
 
 if __name__ == "__main__":
