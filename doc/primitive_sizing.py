@@ -16,7 +16,7 @@ COMMAND = "python3 doc/primitive_sizing.py"
 DESCRIPTION = "Sizes the matching primitives for least area and writes their page."
 TOLERANCE = 0.15            # Monte Carlo against the hand figure
 
-# Figures of a sign-off run, entered by hand as (figure, unit) with the run that made them;
+# Figures copied from a sign-off run as (figure, unit), with the run that made them;
 # None leaves the cell blank.
 BENCH_RUN = ("``signoff run signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone "
              "of commit 8f299d5")

@@ -19,7 +19,7 @@ PAGE = "doc/unit_array.rst"
 COMMAND = ("KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r "
            "doc/unit_array.py")
 
-# Figures of a sign-off run, entered by hand with the run that made them; None leaves them out.
+# Figures copied from a sign-off run, with the run that made them; None leaves them out.
 SIGNOFF_RUN = ("``signoff run signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone "
                "of commit 8f299d5")
 SIGNOFF_FIGURES = [
