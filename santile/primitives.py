@@ -171,35 +171,84 @@ def plan_rows(drawer, rows, local=()):
     return Plan(channels, bottoms, shapes, pitch, rules)
 
 
-def draw_rows(drawer, cell, rows, supply, local=()):
+def unit_lefts(plan, rows):
+    """Diffusion left edge (nm) of every unit, row by row. A row under_drain puts each unit's
+    source strip under the drain strip of the unit above it."""
+    lefts, drains = [], []
+    for index, row in enumerate(rows):
+        shape = plan.shapes[index]
+        row_lefts = []
+        for column in range(len(row.labels)):
+            if row.under_drain:
+                centre = drains[column]
+                row_lefts.append(centre + shape.source - shape.width if row.flip
+                                 else centre - shape.source)
+            else:
+                row_lefts.append(column * plan.pitch)
+        drains = [left + shape.width - shape.drain if row.flip else left + shape.drain
+                  for left in row_lefts]
+        lefts.append(row_lefts)
+    return lefts
+
+
+def strapped_nets(rows, supply, local):
+    """Nets other than the supply that reach more than one track, in the order they are met."""
+    used = {}
+    for index, row in enumerate(rows):
+        for label in row.labels:
+            for side in SIDES:
+                for terminal in facing(row, side):
+                    net = row.nets[label][terminal]
+                    if net in local or (terminal == "G" and tied(row, label)):
+                        continue
+                    channel = index if side == "up" else index + 1
+                    used.setdefault(net, set()).add((channel, side))
+    return [net for net, tracks in used.items() if len(tracks) > 1 and net != supply]
+
+
+@dataclass(frozen=True)
+class Outline:
+    core: Box           # rows, channels and straps, nm
+    left: int           # units' diffusion extent along x, nm
+    right: int
+    lefts: list         # diffusion left edge of every unit, row by row
+    straps: list
+
+
+def outline(plan, rows, supply, local=()):
+    """Where the units and straps of planned rows fall, before anything is drawn."""
+    local = set(local)
+    lefts = unit_lefts(plan, rows)
+    left = min(min(row_lefts) for row_lefts in lefts)
+    right = max(max(row_lefts) + plan.shapes[index].width for index, row_lefts in enumerate(lefts))
+    straps, outer = route.plan_straps(plan.rules, strapped_nets(rows, supply, local), right)
+    channels = plan.channels
+    core = Box(left, channels[-1].bottom if channels[-1] else 0, max(right, outer),
+               channels[0].top)
+    return Outline(core, left, right, lefts, straps)
+
+
+def draw_rows(drawer, cell, rows, supply, local=(), plan=None):
     """Places the rows top first and routes them; returns the units, the channels, the straps,
     the supply tracks and the core box that holds everything (nm)."""
     local = set(local)
-    plan = plan_rows(drawer, rows, local)
-    channels, bottoms, shapes, pitch, rules = (plan.channels, plan.bottoms, plan.shapes,
-                                               plan.pitch, plan.rules)
+    plan = plan or plan_rows(drawer, rows, local)
+    channels, bottoms, rules = plan.channels, plan.bottoms, plan.rules
     spacing = drawer.rule("Act_b")
+    planned = outline(plan, rows, supply, local)
+    left, right = planned.left, planned.right
 
     # UNITS
     units = []
     for index, row in enumerate(rows):
-        placed = []
-        for column, label in enumerate(row.labels):
-            if row.under_drain:
-                above = units[index - 1][column]
-                centre = above.drain.center[0]
-                shape = shapes[index]
-                left = (centre + shape.source - shape.width) if row.flip else centre - shape.source
-            else:
-                left = column * pitch
-            placed.append(place_unit(drawer, cell, row.size, left, bottoms[index], row.flip))
+        placed = [place_unit(drawer, cell, row.size, planned.lefts[index][column],
+                             bottoms[index], row.flip)
+                  for column in range(len(row.labels))]
         for first, second in zip(placed, placed[1:]):
             if second.activ.left - first.activ.right < spacing:
                 raise ParameterError(f"row {index + 1}: units {first.activ} and {second.activ} "
                                      f"are closer than the diffusion space")
         units.append(placed)
-    left = min(unit.activ.left for row in units for unit in row)
-    right = max(unit.activ.right for row in units for unit in row)
 
     # STUBS AND GATE CONTACTS
     used = {}       # net -> tracks that carry it
@@ -257,8 +306,7 @@ def draw_rows(drawer, cell, rows, supply, local=()):
                                bottom_unit.activ.top - rules.line, rules)
 
     # STRAPS FOR NETS ON MORE THAN ONE TRACK
-    strapped = [net for net, tracks in used.items() if len(tracks) > 1 and net != supply]
-    straps, outer = route.plan_straps(rules, strapped, right)
+    straps = planned.straps
     ends = {}
     for strap in straps:
         tracks = sorted(used[strap.net], key=lambda track: track.bottom)
@@ -273,9 +321,8 @@ def draw_rows(drawer, cell, rows, supply, local=()):
             if track.net != supply and track in drawn:
                 route.draw_track(drawer, cell, track, left, ends.get(track, right), rules)
 
-    core = Box(left, channels[-1].bottom if channels[-1] else 0, max(right, outer), channels[0].top)
     supply_tracks = sorted(used.get(supply, ()), key=lambda track: track.bottom)
-    return {"units": units, "channels": channels, "straps": straps, "core": core,
+    return {"units": units, "channels": channels, "straps": straps, "core": planned.core,
             "supply_tracks": supply_tracks, "left": left, "used": used, "rules": rules}
 
 
@@ -463,14 +510,11 @@ def unit_array(drawer, name, rows, columns, weights, source, cascode):
              if len(plan.bottoms) > 2 else 1.0)
     pattern = place.common_centroid(weights, rows, columns, dummies="ring", pitch=pitch)
     device_rows, local = array_rows(pattern, weights, source, cascode)
-    core = planned_core(plan_rows(drawer, device_rows, local), device_rows, "VDD", local)
-    check_latchup(drawer.kit, core, columns, rows)
+    plan = plan_rows(drawer, device_rows, local)
+    check_latchup(drawer.kit, outline(plan, device_rows, "VDD", local).core, columns, rows)
 
     cell = drawer.layout.create_cell(name)
-    routed = draw_rows(drawer, cell, device_rows, "VDD", local)
-    if routed["core"] != core:
-        raise RuntimeError(f"the array core was planned as {core} for the latch-up check and "
-                           f"drawn as {routed['core']}")
+    routed = draw_rows(drawer, cell, device_rows, "VDD", local, plan)
     ringed(drawer, cell, routed, "pmos", "VDD")
     signal_pins(drawer, cell, routed, ("VBP", "VBC", *weights))
     return cell, {"pattern": pattern, "routed": routed}
@@ -512,46 +556,10 @@ def check_array(rows, columns, weights):
                              f"count must be even, and here it is {len(odd)}")
 
 
-def planned_core(plan, rows, supply, local):
-    """The core box (nm) that draw_rows will return for these rows, reckoned from the plan."""
-    local = set(local)
-    extents, drains = [], []
-    for index, row in enumerate(rows):
-        shape = plan.shapes[index]
-        lefts = []
-        for column in range(len(row.labels)):
-            if row.under_drain:
-                centre = drains[column]
-                lefts.append(centre + shape.source - shape.width if row.flip
-                             else centre - shape.source)
-            else:
-                lefts.append(column * plan.pitch)
-        drains = [left + shape.width - shape.drain if row.flip else left + shape.drain
-                  for left in lefts]
-        extents += [(left, left + shape.width) for left in lefts]
-    left = min(low for low, _ in extents)
-    right = max(high for _, high in extents)
-
-    # straps for nets on more than one track
-    used = {}
-    for index, row in enumerate(rows):
-        for label in row.labels:
-            for side in SIDES:
-                for terminal in facing(row, side):
-                    net = row.nets[label][terminal]
-                    if net in local or (terminal == "G" and tied(row, label)):
-                        continue
-                    channel = index if side == "up" else index + 1
-                    used.setdefault(net, set()).add((channel, side))
-    strapped = [net for net, tracks in used.items() if len(tracks) > 1 and net != supply]
-    _, outer = route.plan_straps(plan.rules, strapped, right)
-    return Box(left, plan.channels[-1].bottom, max(right, outer), plan.channels[0].top)
-
-
 def check_latchup(kit, core, columns, rows):
     """The ntap ring is the array's only well tie, so every P+ diffusion inside must lie within
     LU.a of it: half the short side of the ring's inside may not pass that distance. The core
-    is the planned one, so the check runs before anything is drawn."""
+    comes from the plan, so the check runs before anything is drawn."""
     inner = guard_ring.plan_ring(kit, "ntap", core)
     inside = Box(inner.bars[2].right, inner.bars[0].top, inner.bars[3].left, inner.bars[1].bottom)
     short = min(inside.width, inside.height)
