@@ -103,17 +103,19 @@ def check_whole(name, value, least):
     return int(value)
 
 
-def check_counts(counts):
+def check_counts(counts, name="counts", key="label", unit="sites"):
+    """A non-empty dict of names without spaces to whole counts of at least 1; name, key and unit
+    word the message as the caller's own parameter."""
     if not isinstance(counts, dict) or not counts:
-        raise ParameterError(f"counts must be a non-empty dict of label to number of sites, "
+        raise ParameterError(f"{name} must be a non-empty dict of {key} to number of {unit}, "
                              f"got {counts!r}")
     for label, count in counts.items():
         if not isinstance(label, str) or not label or label.split() != [label]:
-            raise ParameterError(f"counts: a label must be a non-empty string without spaces, "
+            raise ParameterError(f"{name}: a {key} must be a non-empty string without spaces, "
                                  f"got {label!r}")
         if label == DUMMY:
-            raise ParameterError(f"counts: label {DUMMY!r} is reserved for dummy sites")
-        check_whole(f"counts[{label!r}]", count, 1)
+            raise ParameterError(f"{name}: {key} {DUMMY!r} is reserved for dummy sites")
+        check_whole(f"{name}[{label!r}]", count, 1)
     return {label: int(count) for label, count in counts.items()}
 
 

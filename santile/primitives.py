@@ -527,19 +527,11 @@ def check_array(rows, columns, weights):
     """Counts the placer can take, named as the array's own parameters, before any cell exists."""
     place.check_whole("rows", rows, 1)
     place.check_whole("columns", columns, 1)
-    if not isinstance(weights, dict) or not weights:
-        raise ParameterError(f"weights must be a non-empty dict of net to number of units, "
-                             f"got {weights!r}")
-    for net, units in weights.items():
-        if not isinstance(net, str) or not net or net.split() != [net]:
-            raise ParameterError(f"weights: a net must be a non-empty name without spaces, "
-                                 f"got {net!r}")
-        place.check_whole(f"weights[{net!r}]", units, 1)
-    clash = [net for net in weights if net in (*ARRAY_PINS, place.DUMMY)]
+    place.check_counts(weights, "weights", "net", "units")
+    clash = [net for net in weights if net in ARRAY_PINS]
     if clash:
         raise ParameterError(f"weights: {', '.join(clash)} cannot name a weight, since "
-                             f"{', '.join(ARRAY_PINS)} are the array's supply and bias pins and "
-                             f"{place.DUMMY} marks a dummy site")
+                             f"{', '.join(ARRAY_PINS)} are the array's supply and bias pins")
 
     sites = rows * columns
     total = sum(weights.values())

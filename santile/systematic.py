@@ -48,17 +48,8 @@ def is_number(value):
 
 def check_weights(weights):
     """The bits of a binary-weighted array, least significant first, and their unit counts."""
-    if not isinstance(weights, dict) or not weights:
-        raise ParameterError(f"weights must be a non-empty dict of bit to unit count, "
-                             f"got {weights!r}")
-    for name, count in weights.items():
-        if not isinstance(name, str) or not name or name.split() != [name]:
-            raise ParameterError(f"weights: a bit name must be a non-empty string without "
-                                 f"spaces, got {name!r}")
-        if not isinstance(count, numbers.Integral) or isinstance(count, bool) or count < 1:
-            raise ParameterError(f"weights[{name!r}] must be a whole number of units of at "
-                                 f"least 1, got {count!r}")
-    bits = {name: int(count) for name, count in weights.items() if name != REFERENCE}
+    weights = place.check_counts(weights, "weights", "bit", "units")
+    bits = {name: count for name, count in weights.items() if name != REFERENCE}
     if not bits:
         raise ParameterError(f"weights hold no bit besides the reference {REFERENCE!r}")
     order = sorted(bits, key=bits.get)

@@ -228,8 +228,8 @@ def test_bad_errors_fail(given, words):
     pytest.param({"B0": 1, "B1": 3}, "must be 1, 2 units", id="not binary"),
     pytest.param({"B0": 1, "B1": 1}, "must be 1, 2 units", id="twice 1"),
     pytest.param({"B0": 1, "B1": 2, "B2": 8}, "must be 1, 2, 4 units", id="missing weight"),
-    pytest.param({"B0": 0, "B1": 2}, r"weights\['B0'\] must be a whole number of units of at "
-                                     r"least 1, got 0", id="zero"),
+    pytest.param({"B0": 0, "B1": 2}, r"weights\['B0'\] must be a whole number of at least 1, "
+                                     r"got 0", id="zero"),
     pytest.param({"B0": 1, "B1": -2}, r"weights\['B1'\].*got -2", id="negative"),
     pytest.param({"B0": 1, "B1": 2.0}, r"weights\['B1'\]", id="float"),
     pytest.param({"B0": True, "B1": 2}, r"weights\['B0'\]", id="bool"),
