@@ -177,16 +177,18 @@ R8 were found on the first landed layout.
        past the kit's LU.a of 20 um from the nearest tap.
      - medium
      - The array is turned, so its short side is six site widths. The site
-       is 3.89 by 10 um (M1 0.7/3 um over M2 2.1/0.3 um), and the inside of
-       the array's ntap ring is 28.3 um across, so no P+ lies more than
-       14.2 um from the ring. idac6_unit is the same site in its own
+       is 3.89 by 10 um (M1 0.7/3 um over M2 2.1/0.3 um; doc/unit_array.rst,
+       from its run at 6a0156b), and the inside of the array's ntap ring is
+       28.32 um across (the drawn width that tests/test_array.py holds), so
+       no P+ lies more than 14.16 um from the ring (``make rules`` in the
+       clean-clone CI run at 1c6acca). idac6_unit is the same site in its own
        rings, so rout measures the array's device. unit_array refuses a
        short side past twice LU.a before it draws anything. A tap row
        inside the array is not used, because the ring fault would then
        escape.
      - signoff's drc of idac6_array and idac6_unit (LU.a passes on both), the
        array ring faults above, the bad-input tests of unit_array, and the
-       own LU.a figure of the array, 14.16 um (doc/primitives.rst).
+       own LU.a figure of the array (doc/primitives.rst).
    * - R8. A lone guard ring cannot pass LVS.
      - guard_ring_ptap and guard_ring_ntap hold only tap PCells, which
        extraction treats as wiring, so signoff's lvs reports a schematic
