@@ -135,10 +135,12 @@ unit_array's own size check works from.
 The kit's deck builds the wide part of a layer as the layer opened by half the width, then
 checks the separation between the layer and that part. A line's outline lies on its own wide
 part's outline, and KLayout takes those edges as a shield, so the deck does not see two wide
-lines that face each other, or a notch. On drawn cases the deck passed a Metal1 notch at
-0.20 um, two wide Metal1 lines 0.20 um apart and a Metal2 notch at 0.23 um, all of which the own
-check fails (tests/test_wide_space.py). On the cells above the two agree, and the kit's deck
-finds no violation.
+lines that face each other, or a notch. The kit's deck (its metal1, metaln and topmetal2
+tables, KLayout 0.30.8) was run once on the drawn cases of tests/cases/wide_space_cases.py,
+outside CI and from a script that was not kept. It passed a Metal1 notch at 0.20 um, two wide
+Metal1 lines 0.20 um apart and a Metal2 notch at 0.23 um, and agreed with the own check on the
+other 79 cases. tests/test_wide_space.py holds the own check failing those three. On the cells
+above the two agree, and the kit's deck finds no violation in signoff's drc.
 
 Placement figures
 -----------------
