@@ -11,7 +11,7 @@ CELLS := idac6_unit idac6_array guard_ring_ptap guard_ring_ntap current_mirror_1
 	matched_pair_n
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-SOURCES := $(wildcard santile/*.py)
+SOURCES := $(wildcard santile/*.py santile/*/*.py)
 
 .PHONY: all layout netlist rings rules signoff test sizing clean
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from santile import geometry, idac6  # noqa: E402
+from santile.idac6 import array  # noqa: E402
 from santile import kit as kits  # noqa: E402
 from santile.draw import Drawer  # noqa: E402
 from santile.pages import revision, table  # noqa: E402
@@ -43,7 +44,7 @@ def um(nm):
 
 def facts():
     drawer = Drawer(kits.load("ihp-sg13g2"))
-    cell, info = idac6.array_cell(drawer)
+    cell, info = array.array_cell(drawer)
     routed, pattern = info["routed"], info["pattern"]
     box = cell.bbox()
     channels, units = routed["channels"], routed["units"]

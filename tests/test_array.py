@@ -160,10 +160,11 @@ def test_bad_array_in_a_build_writes_no_file(tmp_path):
 sys.path.insert(0, {str(ROOT)!r})
 import santile.build as build
 from santile import idac6, primitives, rings
+from santile.idac6 import array as sources
 
 
 def cells(drawer):
-    unit, _ = idac6.unit_cell(drawer)
+    unit, _ = sources.unit_cell(drawer)
     ring = rings.ring_cell(drawer, "ring", "ptap", (4.0, 2.0), "VSS")
     array, _ = primitives.unit_array(drawer, "idac6_array", 16, 8, idac6.WEIGHTS, idac6.SOURCE,
                                      idac6.CASCODE)

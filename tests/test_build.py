@@ -16,6 +16,7 @@ def build(tmp_path, lines):
 sys.path.insert(0, {str(ROOT)!r})
 import santile.build as build
 from santile import idac6, rings
+from santile.idac6 import array
 from santile.devices import MosSize
 
 
@@ -36,7 +37,7 @@ except Exception as error:
 
 
 def test_sound_cells_are_written(tmp_path):
-    result = build(tmp_path, ["unit, _ = idac6.unit_cell(drawer)",
+    result = build(tmp_path, ["unit, _ = array.unit_cell(drawer)",
                               "return [unit, rings.ring_cell(drawer, 'ring', 'ptap', (4.0, 2.0), 'VSS')]"])
     assert result.returncode == 0, result.stdout + result.stderr
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["idac6_unit.gds", "ring.gds"]
@@ -54,11 +55,11 @@ def test_nmos_is_placed(tmp_path):
 
 
 @pytest.mark.parametrize("body, words", [
-    pytest.param("return [idac6.unit_cell(drawer, source=MosSize('pmos', 1.2, 0.125))[0]]",
+    pytest.param("return [array.unit_cell(drawer, source=MosSize('pmos', 1.2, 0.125))[0]]",
                  ["M1 l", "minimum length of 0.13"], id="source length"),
-    pytest.param("return [idac6.unit_cell(drawer, cascode=MosSize('pmos', 0.145, 2.0))[0]]",
+    pytest.param("return [array.unit_cell(drawer, cascode=MosSize('pmos', 0.145, 2.0))[0]]",
                  ["M2 finger width", "minimum width of 0.15"], id="cascode width"),
-    pytest.param("return [idac6.unit_cell(drawer, cascode=MosSize('pmos', "
+    pytest.param("return [array.unit_cell(drawer, cascode=MosSize('pmos', "
                  "round(idac6.SOURCE.w - 0.1, 3), 2.0))[0]]",
                  ["M2 w", "M1 w"], id="cascode narrower than source"),
     pytest.param("return [rings.ring_cell(drawer, 'ring', 'ntap', (0.0, 2.0), 'VDD')]",

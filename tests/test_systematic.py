@@ -288,10 +288,11 @@ def test_drawn_pitch_and_pattern(tmp_path):
     script.write_text(f"""import json, sys
 sys.path.insert(0, {str(ROOT)!r})
 from santile import idac6, kit as kits
+from santile.idac6 import array
 from santile.draw import Drawer
 
 drawer = Drawer(kits.load("ihp-sg13g2"))
-cell, info = idac6.array_cell(drawer)
+cell, info = array.array_cell(drawer)
 units = info["routed"]["units"]
 centre = lambda box: ((box.left + box.right) / 2000, (box.bottom + box.top) / 2000)
 # two device rows a site row, M1 over M2

@@ -6,11 +6,12 @@ from pathlib import Path
 sys.path.insert(0, root)  # noqa: F821
 
 from santile import idac6, primitives  # noqa: E402
+from santile.idac6 import array  # noqa: E402
 from santile import kit as kits  # noqa: E402
 from santile.draw import Drawer  # noqa: E402
 
 BUILDERS = {
-    "idac6_array": lambda drawer: idac6.array_cell(drawer)[0],
+    "idac6_array": lambda drawer: array.array_cell(drawer)[0],
     "matched_pair_n": lambda drawer: primitives.matched_pair(drawer, "matched_pair_n",
                                                              primitives.PAIR_UNIT)[0],
 }
