@@ -21,6 +21,37 @@ class MosSize:
         return KINDS[self.kind]
 
 
+@dataclass(frozen=True)
+class ResistorSize:
+    kind: str       # rppd or rhigh
+    w: float        # um
+    l: float        # length of one leg, um
+    b: int = 0      # bends; the kit's PCell draws b + 1 legs side by side
+
+    @property
+    def total_length(self):
+        return self.l * (self.b + 1)
+
+
+RESISTORS = ("rppd", "rhigh")
+
+
+def check_resistor(kit, size, name="resistor"):
+    """A poly resistor the kit's PCell draws as asked."""
+    if size.kind not in RESISTORS:
+        raise ParameterError(f"{name}: kind must be one of {', '.join(RESISTORS)}, got {size.kind!r}")
+    if not isinstance(size.b, int) or isinstance(size.b, bool) or size.b < 0:
+        raise ParameterError(f"{name}: b (bends) must be a whole number of at least 0, got {size.b!r}")
+    for field, value in (("w", size.w), ("l", size.l)):
+        geometry.require_at_least(f"{name} {field}", value, kit.rule(f"{size.kind}_min{field.upper()}"),
+                                  f"the kit's {size.kind} minimum {'width' if field == 'w' else 'length'}")
+        geometry.require_on_grid(f"{name} {field}", value, kit.rule("grid"))
+    if size.b > int(kit.rule(f"{size.kind}_maxB")):
+        raise ParameterError(f"{name}: b = {size.b} is over the kit's maximum of "
+                             f"{int(kit.rule(f'{size.kind}_maxB'))} bends")
+    return size
+
+
 def check_mos(kit, size, name="device"):
     """A size the kit's PCell draws as asked; it fails at once otherwise, naming the limit."""
     if size.kind not in KINDS:

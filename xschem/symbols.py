@@ -16,6 +16,7 @@ SYMBOLS = {
                     ("VBC", "left", "in"), ("B0", "right", "out"), ("B1", "right", "out"),
                     ("B2", "right", "out"), ("B3", "right", "out"), ("B4", "right", "out"),
                     ("B5", "right", "out"), ("REF", "left", "out")],
+    "idac6_bias": [("VSS", "bottom", "inout"), ("VBP", "left", "inout"), ("VBC", "right", "inout")],
 }
 
 
