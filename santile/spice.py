@@ -15,6 +15,7 @@ from santile.errors import ParameterError, SantileError
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "idac6.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RC_CORNERS = ("typ", "bcs", "wcs")     # the kit's resistor corners; a corner without res is typ
 MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
 FIELDS = ("ids", "vds", "gm", "gmb", "gds", "vth", "vdss", "gjd", "gjs")
 
@@ -37,6 +38,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "typ"
 
 
 @dataclass(frozen=True)
@@ -117,7 +119,11 @@ def parse_corners(path):
         if not is_number(temp) or not -273.15 < temp < 200:
             raise ParameterError(f"{where} ({name}): temp must be a number of degrees C between "
                                  f"-273.15 and 200, got {temp!r}")
-        corners.append(Corner(name, process, float(vdd), float(temp)))
+        res = entry.get("res", "typ")
+        if res not in RC_CORNERS:
+            raise ParameterError(f"{where} ({name}): res must be one of {', '.join(RC_CORNERS)}, "
+                                 f"got {res!r}")
+        corners.append(Corner(name, process, float(vdd), float(temp), res))
     return corners
 
 

@@ -57,6 +57,7 @@ def test_points_group_equal_conditions_in_both_orders():
 @pytest.mark.parametrize("text, words", [
     pytest.param(corner(process="nokit"), "process must be one of", id="process"),
     pytest.param(corner(vdd=2.0), "vdd must be", id="vdd just past 2 V"),
+    pytest.param(corner() + 'res = "slow"\n', "res must be one of", id="res"),
     pytest.param(corner(vdd=0), "vdd must be", id="vdd zero"),
     pytest.param(corner(vdd='"1.2"'), "vdd must be", id="vdd string"),
     pytest.param(corner(temp=200), "temp must be", id="temp just past 200 C"),
@@ -70,6 +71,12 @@ def test_points_group_equal_conditions_in_both_orders():
 def test_bad_corners_fail(tmp_path, text, words):
     with pytest.raises(ParameterError, match=words):
         spice.read_corners(config(tmp_path, text))
+
+
+def test_resistor_corners_are_read():
+    corners = {c.name: c.res for c in spice.read_corners()}
+    assert (corners["tt"], corners["slow"], corners["fast"]) == ("typ", "wcs", "bcs")
+    assert (corners["ss_rc_fast"], corners["ff_rc_slow"]) == ("bcs", "wcs")
 
 
 def test_corner_just_inside_limits(tmp_path):
