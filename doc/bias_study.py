@@ -79,7 +79,7 @@ def main():
     tt = next(condition for condition in sweep if "tt" in condition.names)
     knees = {condition: biasing.knee_check(drawn, condition, folder / f"knee_{condition.name}")
              for condition in sweep}
-    minutes = (time.time() - start) / 60
+    seconds = time.time() - start
 
     # HAND CALCULATION OF VBC
     size = idac6.BIAS_RESISTOR
@@ -113,8 +113,8 @@ def main():
         "",
         ".. Written by doc/bias_study.py; change the script and run it again, not this page.",
         "",
-        f"Every figure on this page comes from one run of ``{COMMAND}`` at {at}, which took "
-        f"{minutes:.0f} minutes, unless another run is named beside it. Operating points are "
+        f"Every figure on this page comes from one run of ``{COMMAND} --workers {args.workers}`` "
+        f"at {at}, which took {seconds:.0f} s, unless another run is named beside it. Operating points are "
         "ngspice runs of the kit's models, one thread each. Each candidate is simulated with "
         "the reference unit (M1 on VBP, M2 on VBC, drain on VBP, 1 uA sunk) and one unit whose "
         "switch carries its current into a drain held at the full-scale 0.315 V, so node X is "
@@ -160,9 +160,12 @@ def main():
         f"{size.b + 1} legs of {size.l:g} um, 0.5 um wide ({drawn.describe()}). It has the "
         "widest least margin of the three families and draws nothing beyond IREF, so it fits "
         "the 4 uA budget with all of it to spare. Its spread (234 to 286 Ohm/sq over the "
-        "kit's resistor corners) and its drift of +170 ppm/K move IREF times R by about 10 %, "
-        "which the margins absorb. The replica tracks the devices, but its offset grows with "
-        "temperature, so M1 runs short cold and M2 short hot, and it costs 3 to 4 uA. The "
+        "kit's resistor corners) and its drift of +170 ppm/K move IREF times R from "
+        f"{mv(min(r[drawn_index].offset for r in sweep.values()))} to "
+        f"{mv(max(r[drawn_index].offset for r in sweep.values()))} mV over the corners, which "
+        "the margins absorb. The replica tracks the devices, but its offset grows with "
+        "temperature, so M1 runs short cold and M2 short hot, and it draws up to "
+        f"{max(r[chosen[2]].current for r in sweep.values()) * 1e6:.2f} uA. The "
         "rhigh resistor spreads and drifts too much, as design review R9 found. The drawn "
         f"cell, with its ptap ring, is {DRAWN_AREA} um2 ({DRAWN_RUN}).",
         "",
@@ -189,13 +192,13 @@ def main():
         f"{biasing.COMPRESSION * 100:g} % under its value at the bias, and the room to the knee "
         "is how far M1's source-drain voltage has then fallen. The margin says M1 reaches its "
         "saturation voltage after a fall of the margin. At tt the two agree within 10 mV "
-        "(tests/test_biasing.py holds this); the hot corners differ by more, because the knee "
-        "softens there. Figures in mV, for the chosen resistor:",
+        "(tests/test_biasing.py holds this). At some other corners they differ by more than "
+        "10 mV, which the table shows. Figures in mV, for the chosen resistor:",
         "",
         table(["Corners", "M1 margin", "Room to the knee", "Difference"], knee_rows),
     ]
     PAGE.write_text("\n".join(lines).rstrip() + "\n")
-    print(f"wrote {PAGE} in {minutes:.1f} minutes")
+    print(f"wrote {PAGE} in {seconds:.0f} s")
 
 
 if __name__ == "__main__":
