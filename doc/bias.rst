@@ -3,7 +3,7 @@ IDAC6 bias study
 
 .. Written by doc/bias_study.py; change the script and run it again, not this page.
 
-Every figure on this page comes from one run of ``python3 doc/bias_study.py --workers 6`` at the working tree on top of commit 15daf43, which took 18 s, unless another run is named beside it. Operating points are ngspice runs of the kit's models, one thread each. Each candidate is simulated with the reference unit (M1 on VBP, M2 on VBC, drain on VBP, 1 uA sunk) and one unit whose switch carries its current into a drain held at the full-scale 0.315 V, so node X is simulated. The margin of M1 or M2 is its source-drain voltage less its saturation voltage (vds - vdss of the operating point), and each must be 50 mV or more at every corner and crossing of signoff/idac6.toml and in each of 40 mismatch samples.
+Every figure on this page comes from one run of ``python3 doc/bias_study.py --workers 6`` at commit 0d383c0, which took 20 s, unless another run is named beside it. Operating points are ngspice runs of the kit's models, one thread each. Each candidate is simulated with the reference unit (M1 on VBP, M2 on VBC, drain on VBP, 1 uA sunk) and one unit whose switch carries its current into a drain held at the full-scale 0.315 V, so node X is simulated. The margin of M1 or M2 is its source-drain voltage less its saturation voltage (vds - vdss of the operating point), and each must be 50 mV or more at every corner and crossing of signoff/idac6.toml and in each of 40 mismatch samples.
 
 Candidates
 ----------
@@ -46,7 +46,7 @@ fs          89        211       169           76       224      153          96 
 Choice
 ------
 
-The bias is the rppd resistor, drawn as the kit's serpentine PCell of 16 legs of 18.2 um, 0.5 um wide (rppd 0.5 by 302.1 um, 16 legs of 18.2 um). It has the widest least margin of the three families and draws nothing beyond IREF, so it fits the 4 uA budget with all of it to spare. Its spread (234 to 286 Ohm/sq over the kit's resistor corners) and its drift of +170 ppm/K move IREF times R from 137 to 172 mV over the corners, which the margins absorb. The replica tracks the devices, but its offset grows with temperature, so M1 runs short cold and M2 short hot, and it costs 3 to 4 uA. The rhigh resistor spreads and drifts too much, as design review R9 found. The drawn cell, with its ptap ring, is 312.54 um2 (``signoff run signoff/idac6.toml --only drc,lvs,pex`` at c53ef9d).
+The bias is the rppd resistor, drawn as the kit's serpentine PCell of 16 legs of 18.2 um, 0.5 um wide (rppd 0.5 by 302.1 um, 16 legs of 18.2 um). It has the widest least margin of the three families and draws nothing beyond IREF, so it fits the 4 uA budget with all of it to spare. Its spread (234 to 286 Ohm/sq over the kit's resistor corners) and its drift of +170 ppm/K move IREF times R from 137 to 172 mV over the corners, which the margins absorb. The replica tracks the devices, but its offset grows with temperature, so M1 runs short cold and M2 short hot, and it draws up to 3.64 uA. The rhigh resistor spreads and drifts too much, as design review R9 found. The drawn cell, with its ptap ring, is 312.54 um2 (``signoff run signoff/idac6.toml --only drc,lvs,pex`` at c53ef9d).
 
 Design review R9 on this kit
 ----------------------------
