@@ -13,9 +13,17 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard santile/*.py santile/*/*.py)
 
-.PHONY: all layout netlist rings rules signoff test sizing clean
+.PHONY: all setup layout netlist rings rules signoff test sizing clean
 
 all: layout netlist
+
+# the Python package and its modules (klayout, numpy), and pytest for the tests, each installed
+# only where this Python lacks it
+PIP := $(PYTHON) -m pip install -q --disable-pip-version-check
+setup:
+	@$(PYTHON) -c 'import importlib.metadata as m, klayout.db, numpy; m.version("santile")' \
+	  2>/dev/null || $(PIP) .
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PIP) pytest
 
 layout: $(GDS)
 
@@ -38,23 +46,23 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' $@ || (echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1)
 
 # own stand-in for lvs on the ring cells, which hold no device
-rings: $(GDS)
+rings: $(GDS) | setup
 	$(PYTHON) -m santile.checks.ring build/gds/guard_ring_ptap.gds guard_ring_ptap ptap VSS
 	$(PYTHON) -m santile.checks.ring build/gds/guard_ring_ntap.gds guard_ring_ntap ntap VDD
 
 # own latch-up and wide-metal spacing measurements on every built cell; every cell is
 # measured, and any failure fails the target
-rules: $(GDS)
+rules: $(GDS) | setup
 	@status=0; for cell in $(CELLS); do \
 	  echo "--- $$cell"; \
 	  $(PYTHON) -m santile.rules.latchup build/gds/$$cell.gds $$cell || status=1; \
 	  $(PYTHON) -m santile.rules.wide_space build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
-signoff: layout netlist rings rules
+signoff: setup layout netlist rings rules
 	signoff run signoff/idac6.toml
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the unit-cell sizing study; not part of CI

@@ -168,8 +168,10 @@ R8 were found on the first landed layout.
      - The bias copy is taken from a source device with no VBC cascode, or a
        start-up device is added. A transient bench ramps VDD and IREF from
        zero in both orders at each corner and crossing.
-     - Not built yet (pending row unbuilt:bench:startup). It comes with the
-       bias branch.
+     - The bias study judged a replica branch whose copy is a source device
+       with no VBC cascode (doc/bias.rst), and the chosen bias is a resistor
+       in the reference path, which holds no loop. The start-up bench is
+       not built yet (pending row unbuilt:bench:startup).
 
    * - R7. Six rows of the first site break LU.a.
      - The first site, M1 above M2 in 3.27 by 6.69 um, makes six rows 40 um
@@ -202,7 +204,72 @@ R8 were found on the first landed layout.
        above, and ``make rings`` (santile/checks/ring.py) on the lone ring
        cells, which CI runs before the sign-off.
 
+   * - R9. A resistor bias loses the headroom margin, and the rout row
+       cannot see it.
+     - The kit's high-resistance poly spans about 1020 to 1700 Ohm/sq and
+       drifts about -2300 ppm/K, so IREF times R set to 160 mV at tt becomes
+       95 mV at ss, 125 C with bcs and 233 mV at ss, -40 C with wcs. M1 then
+       loses about 65 mV of margin hot and M2 about 73 mV cold. The rout row
+       on idac6_unit takes VBP and VBC from its testbench, so it passes
+       whatever the macro's bias does.
+     - high
+     - The bias study judges the rhigh and rppd resistors and a replica
+       branch by their least margins at every corner and crossing and over
+       40 mismatch samples. It picks rppd 0.5 by 302.1 um (least margin
+       60 mV, at ff_hot, against 24 mV for the best rhigh and 49 mV for the
+       best replica; doc/bias.rst from its run at 0d383c0). The bias bench
+       reads the margins, the bias current and bit 0's output resistance
+       with the macro's own bias, on the extracted array, bias and switches.
+     - benches/bias.sp and the rows bias_margin_m1, bias_margin_m2, their
+       40-sample rows bias_margin_m1_mc and bias_margin_m2_mc, bias_current
+       and bias_rout of signoff/idac6.toml, at every corner and crossing.
+       doc/bias.rst repeats the rhigh case on this kit (95 mV at ss_rc_fast
+       and ff_hot, 231 mV at ss_cold and ff_rc_slow).
+   * - R10. Make before break was checked against the wrong threshold.
+     - The on switch has its source X at 0.5 to 0.65 V and its gate at VSS.
+       With both gates at a crossing of 0.4 V, X must rise by about that
+       much for either switch to conduct, far past M2's margin, so a
+       crossing under VDD/2 still lets both switches go nearly off for part
+       of every edge.
+     - medium
+     - The driver bench prints the crossing against X less the switch's
+       threshold, the peak rise of X and the least sum of the pair's
+       currents during each edge. The drivers delay the edge that turns a
+       switch off.
+     - Not built yet (unbuilt:cell:idac6_drivers).
+   * - R11. The drivers' ptap-ring fault may escape in the macro.
+     - LU.b asks only for some substrate tie within 20 um of N+. In the
+       macro the switches' or the array's ptap ring may lie within 20 um of
+       the driver NMOS, so deleting the drivers' own ring trips nothing, and
+       LVS sees one substrate net either way.
+     - medium
+     - The fault's entries judge idac6_drivers, a signed-off cell whose ring
+       is its only substrate tie (lvs and LU.b), and the own LU.b figure of
+       the macro is printed beside it.
+     - Not built yet (unbuilt:fault:driver_ptap_ring_deleted).
+   * - R12. An ideal IREF sink makes the IREF-first start-up order
+       meaningless.
+     - With VDD at 0 V an ideal 1 uA sink drives the IREF pin toward
+       -1 uA/gmin (about -0.6 V with a resistor bias), which no on-chip sink
+       can reach, so the bench passes whether or not start-up works.
+     - medium
+     - The start-up bench models the user's sink as a kit NMOS mirror fed by
+       an ideal current, fails if any pin leaves -0.3 V to VDD + 0.3 V, and
+       adds a case that starts with VBC at VDD.
+     - Not built yet (unbuilt:bench:startup).
+   * - R13. Drivers padded to the MSB's load draw 13 to 18 uA in use.
+     - Padding every gate node to the MSB's load of about 0.2 pF costs about
+       0.3 pC a toggle. A full-scale sine at 20 MS/s toggles 2 to 3 bits a
+       sample, so the macro draws 80 to 86 uA while running, which the DC
+       supply row never sees.
+     - medium
+     - Each driver's last stages are scaled with its own bit's switch, and
+       the sine bench prints the average supply current beside idd_max_ua.
+     - Not built yet (unbuilt:cell:idac6_drivers, unbuilt:bench:sine).
+
 Findings R1 to R6 came from the review of the plan before any design work,
 in which each case was run briefly on the kit's models. S1 to S3 came from a
 second reading of the plan and the specification, with nothing simulated, and
-each holds for the plan as written.
+each holds for the plan as written. R9 to R13 came from the review of the
+DAC-top plan (bias, drivers, macro floorplan, static, settle and startup
+benches).

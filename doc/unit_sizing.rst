@@ -34,7 +34,7 @@ reasons.
      -
      - splits the headroom between M1 and M2 for the widest least margin
 
-The layout generator (santile/idac6.py), the schematic (xschem/idac6_unit.sch) and the rout
+The sizes (santile/idac6/__init__.py), the schematic (xschem/idac6_unit.sch) and the rout
 bench (benches/rout.sp) carry these values, and tests/test_sizing.py holds all three to the
 study page.
 

@@ -16,6 +16,8 @@ What is built so far:
 | current_mirror_1x4 | PMOS 1:4 current mirror, units 0.8/6 um interdigitated as D B B A B B D, in ntap and ptap rings |
 | cascoded_mirror_1x4 | the same mirror with a 2.1/0.3 um cascode under every unit, gates on VBC |
 | matched_pair_n | NMOS pair of two 5.2/0.5 um units a device, cross-coupled with dummies, in a ptap ring |
+| idac6_bias | the IDAC6 bias: an rppd serpentine (0.5 um wide, 16 legs of 18.2 um) from VBP to the IREF pin, whose voltage is VBC, in a ptap ring |
+| idac6_switches | the six PMOS switch pairs of IDAC6, bit k being 2^k unit switches (4/0.13 um) a side, in an ntap ring inside a ptap ring |
 
 The guard ring primitive is signed off around the devices of these cells. The lone ring cells
 guard_ring_ptap and guard_ring_ntap are still built, and `make rings` checks them with the
@@ -30,7 +32,9 @@ santile/route.py; doc/primitives.rst is their datasheet, doc/primitive_sizing.rs
 units (`python3 doc/primitive_sizing.py`, under a minute) and doc/placement.rst gives their
 gradient figures (`python3 doc/placement.py`). doc/unit_array.rst is the datasheet of the
 array and doc/array_gradient.rst gives its systematic DNL and INL under gradients, each with the
-command that writes it. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
+command that writes it. doc/bias.rst is the bias study (`python3 doc/bias_study.py`, under a
+minute), which chose the resistor bias over a replica branch by the least margins of M1 and M2;
+benches/bias.sp measures those margins with the macro's own bias on the extracted cells. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
 the latch-up and wide-metal spacing rules; `make rules` runs them on every built cell before the
 sign-off, and doc/primitives.rst gives each cell's figures. doc/design_review.rst lists the findings of the
 plan's reviews with what covers each. The parts of the specification that are not built or not
@@ -43,7 +47,9 @@ Two commands, from the repository's root:
     make signoff    # builds every layout and netlist, runs the own checks and the sign-off
     make test       # runs the tests
 
-`bash .ci/run` installs the Python package and pytest, then runs both.
+Each installs what it uses where this Python lacks it: the package with its modules (klayout
+and numpy) and, for the tests, pytest. `bash .ci/run` checks the system tools, installs the
+Debian packages it needs, and runs both commands.
 
 The sign-off is `signoff run signoff/idac6.toml`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
