@@ -62,7 +62,7 @@ rules: $(GDS) | setup
 signoff: setup layout netlist rings rules
 	signoff run signoff/idac6.toml
 
-test: setup
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # the unit-cell sizing study; not part of CI

@@ -45,7 +45,7 @@ met stand in signoff/pending.
 Two commands, from the repository's root:
 
     make signoff    # builds every layout and netlist, runs the own checks and the sign-off
-    make test       # runs the tests
+    make test       # writes the netlists the tests read, and runs the tests
 
 Each installs what it uses where this Python lacks it: the package with its modules (klayout
 and numpy) and, for the tests, pytest. `bash .ci/run` checks the system tools, installs the
