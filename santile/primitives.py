@@ -31,7 +31,8 @@ class Row:
     gates: str = "up"       # the side that the gate contacts face
     flip: bool = False      # source strip on the right
     under_drain: bool = False   # each source strip sits under the drain strip of the unit above
-    tracks: dict = None     # side -> the nets of that side's track group, in order, used or not
+    tracks: dict = None     # side -> the nets of that side's track group, in order, used or not;
+                            # a tuple of nets is one lane (see route.plan_channel)
 
 
 @dataclass(frozen=True)
@@ -87,10 +88,11 @@ def channel_nets(row, side, local):
                 nets.append(net)
     if row.tracks and side in row.tracks:
         fixed = list(row.tracks[side])
-        missing = [net for net in nets if net not in fixed]
+        named = route.lane_nets(fixed)
+        missing = [net for net in nets if net not in named]
         if missing:
             raise ParameterError(f"nets {', '.join(missing)} face the {side} side of a row whose "
-                                 f"tracks there are only {', '.join(fixed)}")
+                                 f"tracks there are only {', '.join(named)}")
         return fixed
     return nets
 
@@ -228,10 +230,16 @@ def outline(plan, rows, supply, local=()):
     return Outline(core, left, right, lefts, straps)
 
 
-def draw_rows(drawer, cell, rows, supply, local=(), plan=None):
+def draw_rows(drawer, cell, rows, supply, local=(), plan=None, trim=()):
     """Places the rows top first and routes them; returns the units, the channels, the straps,
-    the supply tracks and the core box that holds everything (nm)."""
+    the supply tracks, the drawn span of every track and the core box that holds everything
+    (nm). The tracks of the nets in trim run only over their own stubs (and out to their strap);
+    every other track runs the whole row."""
     local = set(local)
+    trim = set(trim)
+    if supply in trim:
+        raise ParameterError(f"the supply {supply!r} cannot be trimmed, since its tracks run "
+                             f"out to the guard ring")
     plan = plan or plan_rows(drawer, rows, local)
     channels, bottoms, rules = plan.channels, plan.bottoms, plan.rules
     spacing = drawer.rule("Act_b")
@@ -252,6 +260,7 @@ def draw_rows(drawer, cell, rows, supply, local=(), plan=None):
 
     # STUBS AND GATE CONTACTS
     used = {}       # net -> tracks that carry it
+    stubs = {}      # track -> x of the stubs that land on it
     for index, row in enumerate(rows):
         for label, unit in zip(row.labels, units[index]):
             for side in SIDES:
@@ -272,12 +281,14 @@ def draw_rows(drawer, cell, rows, supply, local=(), plan=None):
                             continue
                         track = channel.track(net, group)
                         used.setdefault(net, set()).add(track)
+                        stubs.setdefault(track, []).append(x)
                         route.stub(drawer, cell, x, y_contact, track, rules)
                         continue
                     track = channel.track(net, group)
                     used.setdefault(net, set()).add(track)
                     strip = unit.source if terminal == "S" else unit.drain
                     x = strip.center[0]
+                    stubs.setdefault(track, []).append(x)
                     inside = edge - rules.line if side == "up" else edge + rules.line
                     route.vertical(drawer, cell, "Metal1", x, inside, edge, rules)
                     route.stub(drawer, cell, x, edge, track, rules)
@@ -316,14 +327,65 @@ def draw_rows(drawer, cell, rows, supply, local=(), plan=None):
             ends[track] = strap.right
         drawer.rect(cell, "Metal3", Box(strap.left, tracks[0].bottom, strap.right, tracks[-1].top))
     drawn = {track for tracks in used.values() for track in tracks}
+    spans = {}
     for channel in channels:
         for track in channel.tracks:
-            if track.net != supply and track in drawn:
-                route.draw_track(drawer, cell, track, left, ends.get(track, right), rules)
-
+            if track.net == supply or track not in drawn:
+                continue
+            if track.net in trim:
+                spans[track] = trimmed_span(drawer, stubs[track], ends.get(track), left, right,
+                                            rules)
+            else:
+                spans[track] = (left, ends.get(track, right))
     supply_tracks = sorted(used.get(supply, ()), key=lambda track: track.bottom)
+    check_lanes(spans, supply_tracks, left, right, rules)
+    for track, (x0, x1) in spans.items():
+        route.draw_track(drawer, cell, track, x0, x1, rules)
+
     return {"units": units, "channels": channels, "straps": straps, "core": planned.core,
-            "supply_tracks": supply_tracks, "left": left, "used": used, "rules": rules}
+            "supply_tracks": supply_tracks, "left": left, "used": used, "spans": spans,
+            "rules": rules}
+
+
+def trimmed_span(drawer, xs, strap_end, left, right, rules):
+    """From the first stub to the last, or out to the strap, and long enough for the Metal2
+    minimum area, since a track of one stub is no more than its via pad."""
+    half = rules.line // 2
+    x0, x1 = min(xs) - half, max(xs) - half + rules.line
+    if strap_end is not None:
+        x1 = max(x1, strap_end)
+    least = geometry.snap_up(-(-to_area(drawer.kit.rule("Mn_d")) // rules.line), drawer.grid)
+    if x1 - x0 < least:
+        grow = geometry.snap_up((least - (x1 - x0)) // 2, drawer.grid)
+        x0, x1 = x0 - grow, x1 + grow
+        if x0 < left:
+            x0, x1 = left, left + max(least, x1 - x0)
+        elif x1 > right:
+            x0, x1 = right - max(least, x1 - x0), right
+    return x0, x1
+
+
+def to_area(value_um2):
+    return int(round(value_um2 / geometry.DBU_UM ** 2))
+
+
+def check_lanes(spans, supply_tracks, left, right, rules):
+    """Tracks that share a height must keep the Metal2 space between their spans; a supply
+    track runs the whole row, out to the ring, so it shares its height with nothing."""
+    levels = {}
+    for track, span in spans.items():
+        levels.setdefault((track.bottom, track.top), []).append((span, track.net))
+    for track in supply_tracks:
+        levels.setdefault((track.bottom, track.top), []).append(((left, right), track.net))
+    space = rules.space("Metal2", rules.line, 10 ** 9)
+    for pieces in levels.values():
+        pieces.sort()
+        for ((_, end), first), ((start, _), second) in zip(pieces, pieces[1:]):
+            if start - end < space:
+                raise ParameterError(f"nets {first!r} and {second!r} share a track height and "
+                                     f"come within {geometry.to_um(start - end):g} um of each "
+                                     f"other, under the Metal2 space of "
+                                     f"{geometry.to_um(space):g} um")
 
 
 def gate_contact(drawer, cell, unit, x, y):
@@ -379,7 +441,7 @@ def signal_pins(drawer, cell, routed, nets):
         if not tracks:
             raise ParameterError(f"net {net!r} has no track to carry its pin")
         track = tracks[0]
-        left = routed["left"]
+        left = routed["spans"][track][0]
         drawer.pin(cell, net, Box(left, track.bottom, left + rules.line, track.top), "Metal2")
 
 

@@ -107,6 +107,15 @@ class Channel:
         return self.upper + self.lower
 
 
+def lane(entry):
+    """The nets of one track height: a name, or a tuple of names that share the height."""
+    return entry if isinstance(entry, tuple) else (entry,)
+
+
+def lane_nets(entries):
+    return [net for entry in entries for net in lane(entry)]
+
+
 def check_nets(nets, what):
     seen = set()
     for net in nets:
@@ -118,9 +127,13 @@ def check_nets(nets, what):
 
 
 def plan_channel(route_rules, bottom, upper=(), lower=()):
-    """Tracks from bottom (nm) upward: the lower group first, then the upper group."""
-    check_nets(upper, "upper group")
-    check_nets(lower, "lower group")
+    """Tracks from bottom (nm) upward: the lower group first, then the upper group. A tuple of
+    nets in a group is one lane: its tracks share a height, so each must be drawn over its
+    own span and those spans kept apart."""
+    for side, entries in (("upper", upper), ("lower", lower)):
+        if any(isinstance(entry, tuple) and not entry for entry in entries):
+            raise ParameterError(f"{side} group: a lane must hold at least one net")
+        check_nets(lane_nets(entries), f"{side} group")
     if not upper and not lower:
         raise ParameterError("a channel needs at least one net")
     line = route_rules.line
@@ -129,8 +142,9 @@ def plan_channel(route_rules, bottom, upper=(), lower=()):
     y = bottom + space
     placed = {"lower": [], "upper": []}
     for side, nets in (("lower", lower), ("upper", upper)):
-        for net in reversed(nets):
-            placed[side].append(Track(net, y, y + line))
+        for entry in reversed(nets):
+            for net in lane(entry):
+                placed[side].append(Track(net, y, y + line))
             y += line + space
     return Channel(bottom, y, tuple(reversed(placed["upper"])), tuple(reversed(placed["lower"])))
 
