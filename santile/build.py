@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from santile import kit as kits  # noqa: E402
 from santile.draw import Drawer  # noqa: E402
 from santile import primitives, rings  # noqa: E402
-from santile.idac6 import array  # noqa: E402
+from santile.idac6 import array, switches  # noqa: E402
 
 RING_INSIDE = (8.0, 4.0)       # inside of the signed-off ring instances, um
 
@@ -24,7 +24,8 @@ def cells(drawer):
     cascoded, _ = primitives.cascoded_mirror(drawer, "cascoded_mirror_1x4", primitives.MIRROR_UNIT,
                                              primitives.MIRROR_CASCODE)
     pair, _ = primitives.matched_pair(drawer, "matched_pair_n", primitives.PAIR_UNIT)
-    return [unit, sources, ptap, ntap, mirror, cascoded, pair]
+    steering, _ = switches.switches_cell(drawer)
+    return [unit, sources, ptap, ntap, mirror, cascoded, pair, steering]
 
 
 def main(out):
