@@ -16,6 +16,11 @@ SYMBOLS = {
                     ("VBC", "left", "in"), ("B0", "right", "out"), ("B1", "right", "out"),
                     ("B2", "right", "out"), ("B3", "right", "out"), ("B4", "right", "out"),
                     ("B5", "right", "out"), ("REF", "left", "out")],
+    "idac6_switches": [("VDD", "top", "inout"), ("VSS", "bottom", "inout"),
+                       *((f"X{bit}", "left", "in") for bit in range(6)),
+                       *((f"GP{bit}", "left", "in") for bit in range(6)),
+                       *((f"GN{bit}", "left", "in") for bit in range(6)),
+                       ("OUTP", "right", "out"), ("OUTN", "right", "out")],
 }
 
 
