@@ -8,7 +8,7 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
 PYTHON ?= python3
 CELLS := idac6_unit idac6_array guard_ring_ptap guard_ring_ntap current_mirror_1x4 cascoded_mirror_1x4 \
-	matched_pair_n
+	matched_pair_n idac6_switches
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard santile/*.py santile/*/*.py)
