@@ -20,7 +20,7 @@ def bit_sites(bit):
     if bit == 0:
         return ("P0", "N0")
     row = place.interdigitate({"P": 2 ** bit, "N": 2 ** bit}, dummies=False).rows[0]
-    # the placer orders labels by name, which puts N first; the sides are swapped to start on P
+    # swapped to start on P, since the placer orders labels by name and puts N first
     return tuple(f"{'N' if label == 'P' else 'P'}{bit}" for label in row)
 
 
