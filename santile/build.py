@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from santile import kit as kits  # noqa: E402
 from santile.draw import Drawer  # noqa: E402
 from santile import primitives, rings  # noqa: E402
-from santile.idac6 import array, bias  # noqa: E402
+from santile.idac6 import array, bias, switches  # noqa: E402
 
 RING_INSIDE = (8.0, 4.0)       # inside of the signed-off ring instances, um
 
@@ -25,7 +25,8 @@ def cells(drawer):
                                              primitives.MIRROR_CASCODE)
     pair, _ = primitives.matched_pair(drawer, "matched_pair_n", primitives.PAIR_UNIT)
     resistor, _ = bias.bias_cell(drawer)
-    return [unit, sources, ptap, ntap, mirror, cascoded, pair, resistor]
+    steering, _ = switches.switches_cell(drawer)
+    return [unit, sources, ptap, ntap, mirror, cascoded, pair, resistor, steering]
 
 
 def main(out):

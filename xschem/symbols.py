@@ -17,6 +17,11 @@ SYMBOLS = {
                     ("B2", "right", "out"), ("B3", "right", "out"), ("B4", "right", "out"),
                     ("B5", "right", "out"), ("REF", "left", "out")],
     "idac6_bias": [("VSS", "bottom", "inout"), ("VBP", "left", "inout"), ("VBC", "right", "inout")],
+    "idac6_switches": [("VDD", "top", "inout"), ("VSS", "bottom", "inout"),
+                       *((f"X{bit}", "left", "in") for bit in range(6)),
+                       *((f"GP{bit}", "left", "in") for bit in range(6)),
+                       *((f"GN{bit}", "left", "in") for bit in range(6)),
+                       ("OUTP", "right", "out"), ("OUTN", "right", "out")],
 }
 
 
