@@ -123,6 +123,16 @@ guard_ring_ptap      nothing to judge      nothing to judge      over 2 um      
 guard_ring_ntap      nothing to judge      nothing to judge      over 2 um           nothing to judge
 ===================  ====================  ====================  ==================  ========================
 
+The bias and the switch pairs, from ``make rules`` as ``bash .ci/run`` ran it on a clean clone of
+commit bbf74da:
+
+===================  ====================  ====================  ==================  ========================
+Cell                 LU.a worst (um)       LU.b worst (um)       M1.e least margin   Other spacing rules
+===================  ====================  ====================  ==================  ========================
+idac6_bias           nothing to judge      nothing to judge      over 2 um           nothing to judge
+idac6_switches       4.770                 nothing to judge      0.520 um            nothing to judge
+===================  ====================  ====================  ==================  ========================
+
 The limit is 20 um for both latch-up rules. Each LU figure has nothing to judge where a cell
 holds no shape of that kind (no N+ Activ outside NWell in the PMOS cells, no P+ Activ in NWell
 in the pair and the rings). Each spacing rule other than M1.e has nothing to judge because the

@@ -133,6 +133,15 @@ def test_margin_of_m1_falls_at_the_knee_of_the_output_current(tmp_path):
     assert room == pytest.approx(margin, abs=0.010)
 
 
+# a listed miss: at the hot fast and bcs crossings the 2 % knee falls 13 to 14 mV past the
+# margin (doc/bias.rst); the comparison is made once, at tt, above
+@pytest.mark.xfail(strict=True, reason="the knee lies 13 to 14 mV from the margin at these corners")
+@pytest.mark.parametrize("name", ["ff_hot", "ss_rc_fast"])
+def test_margin_of_m1_at_the_knee_at_hot_crossings(tmp_path, name):
+    margin, room = biasing.knee_check(CHOSEN, condition(name), tmp_path)
+    assert room == pytest.approx(margin, abs=0.010)
+
+
 def test_vbc_against_iref_times_r(tmp_path):
     tt = condition("tt")
     found = biasing.simulate([CHOSEN], tt, tmp_path)[0]
