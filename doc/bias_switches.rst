@@ -12,13 +12,21 @@ NWell on VDD.
 Cells
 -----
 
-=============== ================================================================ =========== ===========
-Cell            Content                                                          Size (um)   Area (um2)
-=============== ================================================================ =========== ===========
-idac6_bias      rppd serpentine, 0.5 um wide, 16 legs of 18.2 um, in a ptap ring                312.54
-idac6_switches  126 unit switches and 2 dummies in one row, ntap ring in ptap ring 136.70 by   1941.1
-                                                                                 14.20
-=============== ================================================================ =========== ===========
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Content
+     - Size (um)
+     - Area (um2)
+   * - idac6_bias
+     - rppd serpentine, 0.5 um wide, 16 legs of 18.2 um, in a ptap ring
+     -
+     - 312.54
+   * - idac6_switches
+     - 126 unit switches and 2 dummies in one row, ntap ring inside a ptap ring
+     - 136.70 by 14.20
+     - 1941.1
 
 The areas are those of ``signoff run signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean
 clone of commit bbf74da, where both cells passed drc, lvs and pex.
@@ -95,7 +103,8 @@ Known weaknesses
 - The resistor does not track the devices. The margins rest on the kit's rppd spread of about
   10 % and its low drift, and the least margins (59.7 mV for M1 at ff_hot, 61.3 mV for M2 at
   slow) are 10 to 11 mV over the rows.
-- The IREF pin sits at VBC, 223 mV at slow, so the user's sink must work with that much room.
+- The IREF pin sits at VBC, 223 mV at slow (the bias bench's vbc_v in the same run), so the
+  user's sink must work with that much room.
 - The OUTP wiring is 143.6 fF and the OUTN wiring 120.4 fF, because OUTP runs beside the VDD
   track (from ``signoff extract``, an exploratory run of the cell).
 - The X, GP and GN pins are on Metal2 inside the rings, so the macro reaches them from Metal3.
