@@ -34,7 +34,8 @@ gradient figures (`python3 doc/placement.py`). doc/unit_array.rst is the datashe
 array and doc/array_gradient.rst gives its systematic DNL and INL under gradients, each with the
 command that writes it. doc/bias.rst is the bias study (`python3 doc/bias_study.py`, under a
 minute), which chose the resistor bias over a replica branch by the least margins of M1 and M2;
-benches/bias.sp measures those margins with the macro's own bias on the extracted cells. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
+benches/bias.sp measures those margins with the macro's own bias on the extracted cells, and
+doc/bias_switches.rst is the datasheet of the bias and the switch pairs. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
 the latch-up and wide-metal spacing rules; `make rules` runs them on every built cell before the
 sign-off, and doc/primitives.rst gives each cell's figures. doc/design_review.rst lists the findings of the
 plan's reviews with what covers each. The parts of the specification that are not built or not
