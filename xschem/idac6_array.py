@@ -5,25 +5,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "xschem"))
 
 from santile import idac6  # noqa: E402
+from devices import pmos  # noqa: E402
 
 PINS = ["VDD", "VSS", "VBP", "VBC", *idac6.WEIGHTS]
 DUMMY_SITES = (idac6.ARRAY_ROWS + 2) * (idac6.ARRAY_COLUMNS + 2) - sum(idac6.WEIGHTS.values())
 COLUMN = 160            # schematic grid of one unit
 ROW = 200
 PER_LINE = 16
-
-
-def device(name, x, y, size, drain, gate, source, labels):
-    lines = [f"C {{sg13g2_pr/sg13_lv_pmos.sym}} {x} {y} 0 0 {{name={name}", f"l={size.l:g}u",
-             f"w={size.w:g}u", "ng=1", "m=1", "model=sg13_lv_pmos", "spiceprefix=X", "}"]
-    for net, dx, dy, flip in ((source, 20, -30, 0), (gate, -20, 0, 0), ("VDD", 20, 0, 1),
-                              (drain, 20, 30, 1)):
-        labels.append(net)
-        lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
-                     f"{{name=l{len(labels)} sig_type=std_logic lab={net}}}")
-    return lines
 
 
 def schematic():
@@ -39,11 +30,11 @@ def schematic():
         y = (number // PER_LINE) * ROW
         tag = f"{net}_{index}"
         if net == "dummy":
-            lines += device(f"M1D{index}", x, y, idac6.SOURCE, "VDD", "VDD", "VDD", labels)
-            lines += device(f"M2D{index}", x, y + 80, idac6.CASCODE, "VDD", "VDD", "VDD", labels)
+            lines += pmos(f"M1D{index}", x, y, idac6.SOURCE, "VDD", "VDD", "VDD", labels)
+            lines += pmos(f"M2D{index}", x, y + 80, idac6.CASCODE, "VDD", "VDD", "VDD", labels)
         else:
-            lines += device(f"M1{tag}", x, y, idac6.SOURCE, f"S_{tag}", "VBP", "VDD", labels)
-            lines += device(f"M2{tag}", x, y + 80, idac6.CASCODE, net, "VBC", f"S_{tag}", labels)
+            lines += pmos(f"M1{tag}", x, y, idac6.SOURCE, f"S_{tag}", "VBP", "VDD", labels)
+            lines += pmos(f"M2{tag}", x, y + 80, idac6.CASCODE, net, "VBC", f"S_{tag}", labels)
     for number, pin in enumerate(PINS):
         lines.append(f"C {{iopin.sym}} -300 {-300 + 30 * number} 0 0 {{name=p{number + 1} lab={pin}}}")
     return "\n".join(lines) + "\n"

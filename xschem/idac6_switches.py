@@ -5,8 +5,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "xschem"))
 
 from santile import idac6  # noqa: E402
+from devices import pmos  # noqa: E402
 
 BITS = [idac6.WEIGHTS[f"B{bit}"] for bit in range(6)]     # units a side of each bit
 PINS = ["VDD", "VSS", *(f"X{bit}" for bit in range(6)), *(f"GP{bit}" for bit in range(6)),
@@ -18,15 +20,7 @@ PER_LINE = 16
 
 
 def device(name, x, y, drain, gate, source, labels):
-    size = idac6.SWITCH
-    lines = [f"C {{sg13g2_pr/sg13_lv_pmos.sym}} {x} {y} 0 0 {{name={name}", f"l={size.l:g}u",
-             f"w={size.w:g}u", "ng=1", "m=1", "model=sg13_lv_pmos", "spiceprefix=X", "}"]
-    for net, dx, dy, flip in ((source, 20, -30, 0), (gate, -20, 0, 0), ("VDD", 20, 0, 1),
-                              (drain, 20, 30, 1)):
-        labels.append(net)
-        lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
-                     f"{{name=l{len(labels)} sig_type=std_logic lab={net}}}")
-    return lines
+    return pmos(name, x, y, idac6.SWITCH, drain, gate, source, labels)
 
 
 def schematic():
