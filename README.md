@@ -74,8 +74,9 @@ installs with it; the tests need `pytest`.
 ## CI time
 
 One whole `bash .ci/run` on a clean clone, with an empty HOME and on two cores
-(`taskset -c 0,1`), took 2 min 52 s at commit 1c6acca: 76 s of tests, and 96 s for the install, the build,
-the own rule checks and the sign-off with its benches, 40-sample matching rows and seven planted faults. It is to be timed again
+(`taskset -c 0,1`), took 4 min 14 s at commit fde938c: 98 s of tests, and the rest for the
+install, the build, the own rule checks and the sign-off with its benches (the bias bench among
+them), 40-sample matching and bias rows and seven planted faults. It is to be timed again
 before each change that adds a bench; the budget is 60 minutes. The sizing studies
 (`make sizing`, doc/primitive_sizing.py, doc/placement.py, doc/array_gradient.py) and the
 array datasheet (doc/unit_array.py) are not part of CI.
