@@ -78,5 +78,5 @@ One whole `bash .ci/run` on a clean clone, with an empty HOME and on two cores
 install, the build, the own rule checks and the sign-off with its benches (the bias bench among
 them), 40-sample matching and bias rows and seven planted faults. It is to be timed again
 before each change that adds a bench; the budget is 60 minutes. The sizing studies
-(`make sizing`, doc/primitive_sizing.py, doc/placement.py, doc/array_gradient.py) and the
+(`make sizing`, doc/primitive_sizing.py, doc/placement.py, doc/array_gradient.py, doc/bias_study.py) and the
 array datasheet (doc/unit_array.py) are not part of CI.
