@@ -4,13 +4,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from santile import idac6, spice
 from santile.devices import MosSize, ResistorSize
 from santile.errors import ParameterError
 from santile.sizing import FULL_SCALE, SINK, UNIT_CURRENT, mos
 
-MARGIN = 0.050              # least drain-source voltage above saturation of M1 and M2, V
-CURRENT_LIMIT = 4e-6        # bias current beyond IREF, A
 CHUNK = 40                  # candidates a deck
 SAMPLES = 40
 SEED = 13
@@ -220,8 +220,6 @@ SWEEP_STEP = 0.0005         # V
 def knee(vbc, current, source_drain, bias, compression=COMPRESSION):
     """M1's source-drain voltage where the output current, swept against VBC upward from its
     bias, first falls the given fraction under its value at the bias. Sequences in V and A."""
-    import numpy as np
-
     arrays = [np.asarray(values, dtype=float) for values in (vbc, current, source_drain)]
     if any(array.ndim != 1 for array in arrays) or len({array.size for array in arrays}) != 1:
         raise ParameterError("a knee needs three sequences of equal length")
@@ -264,14 +262,12 @@ def knee_check(candidate, condition, folder):
     vbc, current, source = read_sweep(Path(folder) / "sweep.txt")
     source_drain = condition.vdd - source
     bias = values["v(vbc_0)"]
-    at_bias = float(__import__("numpy").interp(bias, vbc, source_drain))
+    at_bias = float(np.interp(bias, vbc, source_drain))
     return figures["xm1_0"].margin, at_bias - knee(vbc, current, source_drain, bias)
 
 
 def read_sweep(path):
     """Columns of an ngspice wrdata file of two vectors: x, first, x, second."""
-    import numpy as np
-
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:

@@ -1,5 +1,4 @@
-import math
-import re
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -193,7 +192,7 @@ def bench(tmp_path, x0, x5):
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "deck.sp").write_text(text)
     shutil.copy(kit.path("ngspice") / ".spiceinit", tmp_path / ".spiceinit")
-    environment = {**__import__("os").environ, "PDK_ROOT": str(kit.root.parent), "PDK": kit.name}
+    environment = {**os.environ, "PDK_ROOT": str(kit.root.parent), "PDK": kit.name}
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment,
                             capture_output=True, text=True, timeout=120)
     names = ["margin_m1_mv", "margin_m2_mv", "bias_current_ua", "vbp_v", "vbc_v", "x_worst_v",
