@@ -16,3 +16,9 @@ BIAS_RESISTOR = ResistorSize("rppd", w=0.5, l=18.2, b=15)
 WEIGHTS = {"B0": 1, "B1": 2, "B2": 4, "B3": 8, "B4": 16, "B5": 32, "REF": 1}
 ARRAY_ROWS = 16         # active site rows; the array is turned so its short side is 6 sites
 ARRAY_COLUMNS = 4
+
+# DRIVERS
+# Widths of bit 0's driver; bit k's devices are 2^k times as wide, drawn as fingers no wider
+# than DRIVER_FINGER, so every stage keeps its fan-out to its own bit's switches.
+DRIVER_LENGTH = 0.13
+DRIVER_FINGER = 1.2
