@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from santile import kit as kits  # noqa: E402
 from santile.draw import Drawer  # noqa: E402
 from santile import primitives, rings  # noqa: E402
-from santile.idac6 import array, bias, switches  # noqa: E402
+from santile.idac6 import array, bias, drivers, switches  # noqa: E402
 
 RING_INSIDE = (8.0, 4.0)       # inside of the signed-off ring instances, um
 
@@ -26,7 +26,8 @@ def cells(drawer):
     pair, _ = primitives.matched_pair(drawer, "matched_pair_n", primitives.PAIR_UNIT)
     resistor, _ = bias.bias_cell(drawer)
     steering, _ = switches.switches_cell(drawer)
-    return [unit, sources, ptap, ntap, mirror, cascoded, pair, resistor, steering]
+    gates, _ = drivers.drivers_cell(drawer)
+    return [unit, sources, ptap, ntap, mirror, cascoded, pair, resistor, steering, gates]
 
 
 def main(out):

@@ -21,4 +21,4 @@ ARRAY_COLUMNS = 4
 # Widths of bit 0's driver; bit k's devices are 2^k times as wide, drawn as fingers no wider
 # than DRIVER_FINGER, so every stage keeps its fan-out to its own bit's switches.
 DRIVER_LENGTH = 0.13
-DRIVER_FINGER = 1.2
+DRIVER_FINGER = 2.4
