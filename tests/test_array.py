@@ -1,18 +1,15 @@
-import importlib.util
 import json
 import os
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
+from schematics import generator, symbol_pins, wired
 
 from santile import idac6, place
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout"
-PMOS_SYMBOL = PDK_ROOT / "ihp-sg13g2/libs.tech/xschem/sg13g2_pr/sg13_lv_pmos.sym"
+KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
 
 WEIGHTS = dict(idac6.WEIGHTS)
 NO_REF = {net: units for net, units in WEIGHTS.items() if net != "REF"}     # 63 units, B0 alone
@@ -185,49 +182,12 @@ except Exception as error:
 
 
 # SCHEMATIC AGAINST THE GENERATOR
-COMPONENT = re.compile(r"^C \{([^}]*)\} (\S+) (\S+) (\S+) (\S+) \{([^}]*)\}", re.M)
-ATTRIBUTE = re.compile(r"(\w+)=(\"[^\"]*\"|\S+)")
-PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", re.M)
-
-
-def components(path):
-    found = []
-    for symbol, x, y, rotation, flip, attributes in COMPONENT.findall(path.read_text()):
-        found.append({"symbol": symbol, "at": (float(x), float(y)), "turn": (rotation, flip),
-                      **dict(ATTRIBUTE.findall(attributes))})
-    return found
-
-
-def symbol_pins(path):
-    """Pin names in their order in the symbol, each at the centre of its box."""
-    return {name: ((float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2)
-            for x1, y1, x2, y2, name in PIN.findall(path.read_text())}
-
-
 @pytest.fixture(scope="module")
 def schematic():
     """Devices of idac6_array.sch with the nets on their D, G, S and B pins."""
-    parts = components(ROOT / "xschem" / "idac6_array.sch")
-    # a lab_pin connects at its own origin, whatever its rotation
-    labels = {}
-    for part in parts:
-        if part["symbol"] == "lab_pin.sym":
-            labels.setdefault(part["at"], set()).add(part["lab"])
-    pins = symbol_pins(PMOS_SYMBOL)
-    assert sorted(pins) == ["B", "D", "G", "S"]
-    devices = {}
-    for part in parts:
-        if part["symbol"] != "sg13g2_pr/sg13_lv_pmos.sym":
-            continue
-        assert part["turn"] == ("0", "0"), f"{part['name']} is turned or mirrored"
-        nets = {}
-        for pin, (dx, dy) in pins.items():
-            found = labels.get((part["at"][0] + dx, part["at"][1] + dy), set())
-            assert len(found) == 1, f"{part['name']} pin {pin} has labels {found}"
-            nets[pin] = found.pop()
-        devices[part["name"]] = {**part, "nets": nets}
-    ports = [part["lab"] for part in parts if part["symbol"] == "iopin.sym"]
-    return {"devices": devices, "ports": ports}
+    devices, ports = wired(ROOT / "xschem" / "idac6_array.sch")
+    assert {device["symbol"] for device in devices} == {"sg13g2_pr/sg13_lv_pmos.sym"}
+    return {"devices": {device["name"]: device for device in devices}, "ports": ports}
 
 
 def sized(device, size):
@@ -287,11 +247,7 @@ def test_schematic_pins_match_the_symbol_and_the_generator(schematic):
 
 
 def test_schematic_is_what_its_generator_types_out():
-    path = ROOT / "xschem" / "idac6_array.py"
-    spec = importlib.util.spec_from_file_location("idac6_array_sch", path)
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    assert (ROOT / "xschem" / "idac6_array.sch").read_text() == generator.schematic()
+    assert (ROOT / "xschem" / "idac6_array.sch").read_text() == generator("idac6_array").schematic()
 
 
 # UNIT SIGMA BENCH

@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import os
 import re
@@ -7,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from schematics import generator, symbol_pins
 
 from santile import idac6, place, primitives, route
 from santile.devices import MosSize
@@ -16,7 +16,6 @@ from santile.idac6 import switches
 
 ROOT = Path(__file__).resolve().parent.parent
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
-PIN = re.compile(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+)", re.M)
 
 
 # PATTERN
@@ -94,17 +93,13 @@ def test_a_trimmed_track_of_one_stub_keeps_the_metal2_area(kit):
 
 # SCHEMATIC AND SYMBOL
 def test_schematic_is_what_its_generator_types_out():
-    path = ROOT / "xschem" / "idac6_switches.py"
-    spec = importlib.util.spec_from_file_location("idac6_switches_sch", path)
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    assert (ROOT / "xschem" / "idac6_switches.sch").read_text() == generator.schematic()
-    assert generator.PINS == list(switches.pins())
+    module = generator("idac6_switches")
+    assert (ROOT / "xschem" / "idac6_switches.sch").read_text() == module.schematic()
+    assert module.PINS == list(switches.pins())
 
 
 def test_symbol_pins_are_in_port_order():
-    symbol = (ROOT / "xschem" / "idac6_switches.sym").read_text()
-    assert PIN.findall(symbol) == list(switches.pins())
+    assert list(symbol_pins(ROOT / "xschem" / "idac6_switches.sym")) == list(switches.pins())
 
 
 # BUILT CELL

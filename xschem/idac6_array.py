@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "xschem"))
 
 from santile import idac6  # noqa: E402
-from devices import pmos  # noqa: E402
+from devices import mos  # noqa: E402
 
 PINS = ["VDD", "VSS", "VBP", "VBC", *idac6.WEIGHTS]
 DUMMY_SITES = (idac6.ARRAY_ROWS + 2) * (idac6.ARRAY_COLUMNS + 2) - sum(idac6.WEIGHTS.values())
@@ -30,11 +30,11 @@ def schematic():
         y = (number // PER_LINE) * ROW
         tag = f"{net}_{index}"
         if net == "dummy":
-            lines += pmos(f"M1D{index}", x, y, idac6.SOURCE, "VDD", "VDD", "VDD", labels)
-            lines += pmos(f"M2D{index}", x, y + 80, idac6.CASCODE, "VDD", "VDD", "VDD", labels)
+            lines += mos(f"M1D{index}", x, y, idac6.SOURCE, "VDD", "VDD", "VDD", labels)
+            lines += mos(f"M2D{index}", x, y + 80, idac6.CASCODE, "VDD", "VDD", "VDD", labels)
         else:
-            lines += pmos(f"M1{tag}", x, y, idac6.SOURCE, f"S_{tag}", "VBP", "VDD", labels)
-            lines += pmos(f"M2{tag}", x, y + 80, idac6.CASCODE, net, "VBC", f"S_{tag}", labels)
+            lines += mos(f"M1{tag}", x, y, idac6.SOURCE, f"S_{tag}", "VBP", "VDD", labels)
+            lines += mos(f"M2{tag}", x, y + 80, idac6.CASCODE, net, "VBC", f"S_{tag}", labels)
     for number, pin in enumerate(PINS):
         lines.append(f"C {{iopin.sym}} -300 {-300 + 30 * number} 0 0 {{name=p{number + 1} lab={pin}}}")
     return "\n".join(lines) + "\n"

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "xschem"))
 
 from santile import idac6  # noqa: E402
-from devices import pmos  # noqa: E402
+from devices import mos  # noqa: E402
 
 BITS = [idac6.WEIGHTS[f"B{bit}"] for bit in range(6)]     # units a side of each bit
 PINS = ["VDD", "VSS", *(f"X{bit}" for bit in range(6)), *(f"GP{bit}" for bit in range(6)),
@@ -20,7 +20,7 @@ PER_LINE = 16
 
 
 def device(name, x, y, drain, gate, source, labels):
-    return pmos(name, x, y, idac6.SWITCH, drain, gate, source, labels)
+    return mos(name, x, y, idac6.SWITCH, drain, gate, source, labels)
 
 
 def schematic():

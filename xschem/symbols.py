@@ -22,6 +22,10 @@ SYMBOLS = {
                        *((f"GP{bit}", "left", "in") for bit in range(6)),
                        *((f"GN{bit}", "left", "in") for bit in range(6)),
                        ("OUTP", "right", "out"), ("OUTN", "right", "out")],
+    "idac6_drivers": [("VDD", "top", "inout"), ("VSS", "bottom", "inout"),
+                      *((f"D{bit}", "left", "in") for bit in range(6)),
+                      *((f"GP{bit}", "right", "out") for bit in range(6)),
+                      *((f"GN{bit}", "right", "out") for bit in range(6))],
 }
 
 
