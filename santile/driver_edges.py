@@ -1,0 +1,208 @@
+"""Edge figures of the IDAC6 drivers from the wrdata table of the driver bench's transient."""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from santile.idac6.drivers import BITS
+from santile.spice import SimulationError
+
+WINDOW = 1.5e-9
+EDGES = ("rise", "fall")
+SIGNALS = ("d", "gp", "gn", "x", "ip", "in", "vthp", "vthn")
+WRAPPED = re.compile(r"^v\((.+)\)$")
+
+
+@dataclass(frozen=True)
+class Edge:
+    """Figures of one bit on one D edge; voltages in mV, times in ps."""
+    cross_mv: float
+    headroom_mv: float
+    x_rise_mv: float
+    pair_pct: float
+    make_ps: float
+    break_ps: float
+
+    @property
+    def cross_margin_mv(self):
+        return self.headroom_mv - self.cross_mv
+
+
+# READING
+def column_name(header):
+    name = header.lower()
+    match = WRAPPED.match(name)
+    return match.group(1) if match else name
+
+
+def read_table(path):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by bare name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read the driver waveforms {path}: "
+                              f"{error.strerror}") from None
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if len(rows) < 3:
+        raise SimulationError(f"{path} holds no header and rows of the driver waveforms")
+    names = [column_name(header) for header in rows[0][1]]
+    for name in names:
+        if names.count(name) > 1:
+            raise SimulationError(f"{path}: column {name} stands {names.count(name)} times")
+
+    values = np.empty((len(rows) - 1, len(names)))
+    for row, (number, fields) in enumerate(rows[1:]):
+        if len(fields) != len(names):
+            raise SimulationError(f"{path} line {number}: {len(fields)} fields where the header "
+                                  f"names {len(names)}")
+        for column, field in enumerate(fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise SimulationError(f"{path} line {number}: {names[column]} is '{field}', "
+                                      f"not a number") from None
+            if not math.isfinite(value):
+                raise SimulationError(f"{path} line {number}: {names[column]} is {field}")
+            values[row, column] = value
+    table = dict(zip(names, values.T))
+    for name in ("time", "vdd"):
+        if name not in table:
+            raise SimulationError(f"{path} has no column {name}")
+    if np.any(np.diff(table["time"]) <= 0):
+        raise SimulationError(f"{path}: time does not rise at every row")
+    return table
+
+
+# WAVEFORM HELPERS
+def crossings(time, level):
+    """Times where level changes sign, linear between samples, and whether it rises there.
+    Across a run of samples exactly at zero the crossing is the run's first sample."""
+    nonzero = np.flatnonzero(level)
+    before, after = nonzero[:-1], nonzero[1:]
+    change = (level[before] > 0) != (level[after] > 0)
+    before, after = before[change], after[change]
+    fraction = level[before] / (level[before] - level[after])
+    at = np.where(after == before + 1,
+                  time[before] + fraction * (time[after] - time[before]),
+                  time[before + 1])
+    return at, level[after] > 0
+
+
+def window(time, waves, start, stop):
+    """The waveforms from start to stop, with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    return span, {name: np.concatenate(([np.interp(start, time, wave)], wave[inside],
+                                        [np.interp(stop, time, wave)]))
+                  for name, wave in waves.items()}
+
+
+def half_supply(time, wave, supply, rising, where):
+    """Times where a windowed wave crosses VDD/2 in one direction."""
+    at, rises = crossings(time, wave - supply / 2)
+    found = at[rises == rising]
+    if found.size == 0:
+        raise SimulationError(f"{where} does not {'rise' if rising else 'fall'} through VDD/2 "
+                              f"within {(time[-1] - time[0]) * 1e12:g} ps of the D edge")
+    return found
+
+
+# EDGES
+def d_edges(table, bit):
+    """Times of the one rising and the one falling VDD/2 crossing of D[k]."""
+    time = table["time"]
+    at, rises = crossings(time, table[f"d{bit}"] - table["vdd"] / 2)
+    rising, falling = at[rises], at[~rises]
+    if rising.size != 1 or falling.size != 1:
+        raise SimulationError(f"bit {bit}: D has {rising.size} rising and {falling.size} falling "
+                              f"edges where the bench gives one of each")
+    if falling[0] < rising[0]:
+        raise SimulationError(f"bit {bit}: D falls before it rises, so it does not start low")
+    return {"rise": rising[0], "fall": falling[0]}
+
+
+def edge(table, bit, name, start, length=WINDOW):
+    where = f"bit {bit} {name}"
+    # the gate that falls makes its switch, the one that rises breaks the other
+    making, breaking = ("gp", "gn") if name == "rise" else ("gn", "gp")
+    threshold = "vthn" if name == "rise" else "vthp"
+    time = table["time"]
+    stop = min(start + length, time[-1])
+    if stop <= start:
+        raise SimulationError(f"{where}: the record ends at the D edge")
+    waves = {signal: table[f"{signal}{bit}"] for signal in SIGNALS[1:]}
+    waves["vdd"] = table["vdd"]
+    span, wave = window(time, waves, start, stop)
+
+    at, _ = crossings(span, wave["gp"] - wave["gn"])
+    if at.size == 0:
+        raise SimulationError(f"{where}: GP and GN do not cross within {(stop - start) * 1e12:g} "
+                              f"ps of the D edge")
+    cross = np.interp(at, span, wave["gp"]).max()
+    made = half_supply(span, wave[making], wave["vdd"], False, f"{where}: {making.upper()}")
+    broken = half_supply(span, wave[breaking], wave["vdd"], True, f"{where}: {breaking.upper()}")
+
+    pair = wave["ip"] + wave["in"]
+    if pair[0] <= 0:
+        raise SimulationError(f"{where}: the pair carries no current at the D edge")
+    return Edge(cross_mv=cross * 1e3,
+                headroom_mv=(wave["x"][0] - wave[threshold][0]) * 1e3,
+                x_rise_mv=(wave["x"].max() - wave["x"][0]) * 1e3,
+                pair_pct=pair.min() / pair[0] * 100,
+                make_ps=(made[0] - start) * 1e12,
+                break_ps=(broken[0] - start) * 1e12)
+
+
+def check_columns(table, bits=BITS):
+    for bit in range(bits):
+        missing = [f"{signal}{bit}" for signal in SIGNALS if f"{signal}{bit}" not in table]
+        if missing:
+            raise SimulationError(f"bit {bit}: the driver waveforms have no column "
+                                  f"{', '.join(missing)}")
+
+
+def edges(table, length=WINDOW, bits=BITS):
+    """Edge figures by (bit, edge name)."""
+    check_columns(table, bits)
+    result = {}
+    for bit in range(bits):
+        for name, start in d_edges(table, bit).items():
+            result[bit, name] = edge(table, bit, name, start, length)
+    return result
+
+
+# FIGURES
+def figures(path, length=WINDOW, bits=BITS):
+    """Every figure by its printed name: per bit and edge, per bit, per edge, then the summary."""
+    found = edges(read_table(path), length, bits)
+    values = {}
+    for (bit, name), figure in found.items():
+        for field in ("cross_mv", "headroom_mv", "cross_margin_mv", "x_rise_mv", "pair_pct",
+                      "make_ps", "break_ps"):
+            values[f"{field}_b{bit}_{name}"] = getattr(figure, field)
+    skews = []
+    for bit in range(bits):
+        rise, fall = found[bit, "rise"], found[bit, "fall"]
+        values[f"skew_make_ps_b{bit}"] = rise.make_ps - fall.make_ps
+        values[f"skew_break_ps_b{bit}"] = fall.break_ps - rise.break_ps
+        skews += [values[f"skew_make_ps_b{bit}"], values[f"skew_break_ps_b{bit}"]]
+    spreads = []
+    for name in EDGES:
+        for field in ("make_ps", "break_ps"):
+            times = [getattr(found[bit, name], field) for bit in range(bits)]
+            values[f"spread_{field}_{name}"] = max(times) - min(times)
+            spreads.append(values[f"spread_{field}_{name}"])
+
+    every = list(found.values())
+    values["cross_margin_mv"] = min(figure.cross_margin_mv for figure in every)
+    values["cross_mv"] = max(figure.cross_mv for figure in every)
+    values["headroom_mv"] = min(figure.headroom_mv for figure in every)
+    values["x_rise_mv"] = max(figure.x_rise_mv for figure in every)
+    values["pair_pct"] = min(figure.pair_pct for figure in every)
+    values["skew_ps"] = max(abs(skew) for skew in skews)
+    values["spread_ps"] = max(spreads)
+    return {name: float(value) for name, value in values.items()}
