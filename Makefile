@@ -8,7 +8,7 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
 PYTHON ?= python3
 CELLS := idac6_unit idac6_array guard_ring_ptap guard_ring_ntap current_mirror_1x4 cascoded_mirror_1x4 \
-	matched_pair_n idac6_bias idac6_switches
+	matched_pair_n idac6_bias idac6_switches idac6_drivers
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard santile/*.py santile/*/*.py)
