@@ -18,7 +18,10 @@ ARRAY_ROWS = 16         # active site rows; the array is turned so its short sid
 ARRAY_COLUMNS = 4
 
 # DRIVERS
-# Widths of bit 0's driver; bit k's devices are 2^k times as wide, drawn as fingers no wider
-# than DRIVER_FINGER, so every stage keeps its fan-out to its own bit's switches.
+# Bit k's devices are 2^k + w times the unit stage's widths, where w is the stage's own wiring in
+# unit loads: the output NORs drive the bit's switches, whose gates outweigh their wiring, and
+# the input stages drive mostly wiring. This keeps the fan-out of every stage, and with it the
+# delay, nearly equal across bits. Fingers are no wider than DRIVER_FINGER.
 DRIVER_LENGTH = 0.13
 DRIVER_FINGER = 2.4
+DRIVER_WIRING = {"input": 8, "output": 2}

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from santile import geometry
 from santile.devices import MosSize
 from santile.errors import ParameterError
-from santile.idac6 import DRIVER_FINGER, DRIVER_LENGTH
+from santile.idac6 import DRIVER_FINGER, DRIVER_LENGTH, DRIVER_WIRING
 
 BITS = 6
 
@@ -14,7 +14,7 @@ BITS = 6
 # switches of the pair conduct through every edge. DT comes through a second inverter and DB
 # through an always-on transmission gate, so the true and complement paths have equal delay.
 STAGES = (
-    # device, kind, width at bit 0 (um), drain, gate, source
+    # device, kind, width of the unit stage (um), drain, gate, source
     ("A0N", "nmos", 0.15, "DN", "D", "VSS"),
     ("A0P", "pmos", 0.3, "DN", "D", "VDD"),
     ("I0N", "nmos", 0.15, "DT", "DN", "VSS"),
@@ -74,13 +74,21 @@ def fingers(width, finger=DRIVER_FINGER, grid=0.005):
     return count
 
 
+INPUTS = ("A0N", "A0P", "I0N", "I0P", "T0N", "T0P")
+
+
+def scale(bit, stage):
+    """Bit k's devices in unit stages: its 2^k unit switches and the stage's wiring."""
+    return 2 ** bit + DRIVER_WIRING["input" if stage in INPUTS else "output"]
+
+
 def driver_devices(bit, finger=DRIVER_FINGER, length=DRIVER_LENGTH):
-    """Devices of bit k's driver, each 2^k times bit 0's width."""
+    """Devices of bit k's driver, each scale(k, stage) times the unit stage's width."""
     if not isinstance(bit, int) or isinstance(bit, bool) or bit < 0:
         raise ParameterError(f"bit must be a whole number of at least 0, got {bit!r}")
     devices = []
     for name, kind, width, drain, gate, source in STAGES:
-        total = round(width * 2 ** bit, 6)
+        total = round(width * scale(bit, name), 6)
         size = MosSize(kind, w=total, l=length, ng=fingers(total, finger))
         devices.append(Device(f"M{name}_{bit}", bit, size, bit_net(drain, bit), bit_net(gate, bit),
                               bit_net(source, bit)))
@@ -156,7 +164,8 @@ def place_bits(drawer, devices, bits, cache, rules):
     """x of every device's diffusion, bit by bit, and the Metal3 lines of each bit's nets."""
     space = drawer.rule("Act_b")
     gap = geometry.to_dbu(BIT_GAP)
-    pitch = rules.pitch("Metal3")
+    # Metal3 lines two pitches apart, since they run side by side the whole height of the cell
+    pitch = 2 * rules.pitch("Metal3")
     lefts, verticals = {}, {}
     x = 0
     for bit in range(bits):
