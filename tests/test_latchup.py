@@ -194,7 +194,8 @@ def built(folder, patch, cells):
 
 @pytest.fixture(scope="module")
 def healthy(tmp_path_factory):
-    return built(tmp_path_factory.mktemp("healthy"), None, ["idac6_array", "matched_pair_n"])
+    return built(tmp_path_factory.mktemp("healthy"), None,
+                 ["idac6_array", "matched_pair_n", "idac6_drivers"])
 
 
 def rule_verdict(folder, cell, rule, kit):
@@ -213,4 +214,11 @@ def test_pair_ptap_ring_fault(tmp_path, healthy, kit):
     assert rule_verdict(healthy, "matched_pair_n", "LU.b", kit).passed
     faulty = built(tmp_path, "pair_ptap_ring_deleted.patch", ["matched_pair_n"])
     verdict = rule_verdict(faulty, "matched_pair_n", "LU.b", kit)
+    assert not verdict.passed and verdict.reason == "no substrate tie in the cell"
+
+
+def test_driver_ptap_ring_fault(tmp_path, healthy, kit):
+    assert rule_verdict(healthy, "idac6_drivers", "LU.b", kit).passed
+    faulty = built(tmp_path, "driver_ptap_ring_deleted.patch", ["idac6_drivers"])
+    verdict = rule_verdict(faulty, "idac6_drivers", "LU.b", kit)
     assert not verdict.passed and verdict.reason == "no substrate tie in the cell"

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, root)  # noqa: F821
 
 from santile import idac6, primitives  # noqa: E402
-from santile.idac6 import array  # noqa: E402
+from santile.idac6 import array, drivers  # noqa: E402
 from santile import kit as kits  # noqa: E402
 from santile.draw import Drawer  # noqa: E402
 
@@ -14,6 +14,7 @@ BUILDERS = {
     "idac6_array": lambda drawer: array.array_cell(drawer)[0],
     "matched_pair_n": lambda drawer: primitives.matched_pair(drawer, "matched_pair_n",
                                                              primitives.PAIR_UNIT)[0],
+    "idac6_drivers": lambda drawer: drivers.drivers_cell(drawer)[0],
 }
 
 try:
