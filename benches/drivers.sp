@@ -103,5 +103,20 @@ let vthn5 = @n.xrn5.nsg13_lv_pmos[vth]
 set wr_singlescale
 set wr_vecnames
 wrdata drivers.txt v(vdd) v(d0) v(gp0) v(gn0) v(x0) ip0 in0 vthp0 vthn0 v(d1) v(gp1) v(gn1) v(x1) ip1 in1 vthp1 vthn1 v(d2) v(gp2) v(gn2) v(x2) ip2 in2 vthp2 vthn2 v(d3) v(gp3) v(gn3) v(x3) ip3 in3 vthp3 vthn3 v(d4) v(gp4) v(gn4) v(x4) ip4 in4 vthp4 vthn4 v(d5) v(gp5) v(gn5) v(x5) ip5 in5 vthp5 vthn5
+
+* the MSB's edges read by ngspice's measures, beside the post's figures
+let half = v(vdd)[0]/2
+meas tran t_cross_rise when v(gp5)=v(gn5) from=11.05n to=12.5n
+meas tran v_cross_rise find v(gp5) at=t_cross_rise
+meas tran t_make_rise trig v(d5) val=$&half rise=1 targ v(gp5) val=$&half fall=1
+let check_cross_mv_b5_rise = 1000*v_cross_rise
+let check_make_ps_b5_rise = 1e12*t_make_rise
+print check_cross_mv_b5_rise check_make_ps_b5_rise
+meas tran t_cross_fall when v(gp5)=v(gn5) from=24.05n to=25.5n
+meas tran v_cross_fall find v(gp5) at=t_cross_fall
+meas tran t_make_fall trig v(d5) val=$&half fall=1 targ v(gn5) val=$&half fall=1
+let check_cross_mv_b5_fall = 1000*v_cross_fall
+let check_make_ps_b5_fall = 1e12*t_make_fall
+print check_cross_mv_b5_fall check_make_ps_b5_fall
 .endc
 .end

@@ -57,8 +57,23 @@ def deck():
         for side in "pn":
             lines += [f"let i{side}{bit} = {2 ** bit}*abs(@n.xr{side}{bit}.nsg13_lv_pmos[ids])",
                       f"let vth{side}{bit} = @n.xr{side}{bit}.nsg13_lv_pmos[vth]"]
-    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata drivers.txt " + " ".join(columns),
-              ".endc", ".end"]
+    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata drivers.txt " + " ".join(columns)]
+
+    # second reading of the MSB's two edges by ngspice's own measures
+    msb = BITS[-1]
+    rise, fall = FIRST_RISE + STEP * msb, FIRST_FALL + STEP * msb
+    lines += ["", "* the MSB's edges read by ngspice's measures, beside the post's figures",
+              "let half = v(vdd)[0]/2"]
+    for edge, start, make, order in (("rise", rise, "gp", "rise"), ("fall", fall, "gn", "fall")):
+        lines += [f"meas tran t_cross_{edge} when v(gp{msb})=v(gn{msb}) from={start}.05n "
+                  f"to={start + 1}.5n",
+                  f"meas tran v_cross_{edge} find v(gp{msb}) at=t_cross_{edge}",
+                  f"meas tran t_make_{edge} trig v(d{msb}) val=$&half {order}=1 "
+                  f"targ v({make}{msb}) val=$&half fall=1",
+                  f"let check_cross_mv_b{msb}_{edge} = 1000*v_cross_{edge}",
+                  f"let check_make_ps_b{msb}_{edge} = 1e12*t_make_{edge}",
+                  f"print check_cross_mv_b{msb}_{edge} check_make_ps_b{msb}_{edge}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
