@@ -236,7 +236,13 @@ R8 were found on the first landed layout.
        threshold, the peak rise of X and the least sum of the pair's
        currents during each edge. The drivers delay the edge that turns a
        switch off.
-     - Not built yet (unbuilt:cell:idac6_drivers).
+     - The driver bench and its rows (doc/drivers.rst). The drivers' output
+       NORs are cross-coupled, so each gate rises only after the other has
+       fallen; the worst crossing is 22 to 74 mV, by corner. The crossing row is
+       unmet at every corner and stands on signoff/pending: the unit switch
+       carries its current in weak inversion, so X less its threshold is
+       -28 to -82 mV and no crossing at or above VSS lies under it. The peak
+       rise of X is at most 13.4 mV.
    * - R11. The drivers' ptap-ring fault may escape in the macro.
      - LU.b asks only for some substrate tie within 20 um of N+. In the
        macro the switches' or the array's ptap ring may lie within 20 um of
@@ -246,7 +252,10 @@ R8 were found on the first landed layout.
      - The fault's entries judge idac6_drivers, a signed-off cell whose ring
        is its only substrate tie (lvs and LU.b), and the own LU.b figure of
        the macro is printed beside it.
-     - Not built yet (unbuilt:fault:driver_ptap_ring_deleted).
+     - The two fault entries driver_ptap_ring_deleted (lvs:idac6_drivers)
+       and driver_ptap_ring_deleted_latchup (drc:idac6_drivers/LU.b), and a
+       test in which the own LU.b check fails on the patched copy. The
+       macro's own LU.b figure waits for the macro (unbuilt:cell:idac6).
    * - R12. An ideal IREF sink makes the IREF-first start-up order
        meaningless.
      - With VDD at 0 V an ideal 1 uA sink drives the IREF pin toward
@@ -265,7 +274,9 @@ R8 were found on the first landed layout.
      - medium
      - Each driver's last stages are scaled with its own bit's switch, and
        the sine bench prints the average supply current beside idd_max_ua.
-     - Not built yet (unbuilt:cell:idac6_drivers, unbuilt:bench:sine).
+     - Every stage of bit k is 2^k unit stages wide plus its own wiring
+       (doc/drivers.rst); nothing is padded. The sine bench is not built yet
+       (unbuilt:bench:sine).
 
 Findings R1 to R6 came from the review of the plan before any design work,
 in which each case was run briefly on the kit's models. S1 to S3 came from a

@@ -18,6 +18,7 @@ What is built so far:
 | matched_pair_n | NMOS pair of two 5.2/0.5 um units a device, cross-coupled with dummies, in a ptap ring |
 | idac6_bias | the IDAC6 bias: an rppd serpentine (0.5 um wide, 16 legs of 18.2 um) from VBP to the IREF pin, whose voltage is VBC, in a ptap ring |
 | idac6_switches | the six PMOS switch pairs of IDAC6, bit k being 2^k unit switches (4/0.13 um) a side, in an ntap ring inside a ptap ring |
+| idac6_drivers | the six IDAC6 switch drivers, D<k> to GP<k> and GN<k> through cross-coupled NORs whose gates cross near VSS, NMOS in a ptap ring and PMOS in an NWell with an ntap ring |
 
 The guard ring primitive is signed off around the devices of these cells. The lone ring cells
 guard_ring_ptap and guard_ring_ntap are still built, and `make rings` checks them with the
@@ -35,7 +36,9 @@ array and doc/array_gradient.rst gives its systematic DNL and INL under gradient
 command that writes it. doc/bias.rst is the bias study (`python3 doc/bias_study.py`, under a
 minute), which chose the resistor bias over a replica branch by the least margins of M1 and M2;
 benches/bias.sp measures those margins with the macro's own bias on the extracted cells, and
-doc/bias_switches.rst is the datasheet of the bias and the switch pairs. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
+doc/bias_switches.rst is the datasheet of the bias and the switch pairs. doc/drivers.rst gives the
+drivers, the targets of their rows and the figures of the driver bench (benches/drivers.sp,
+typed out by benches/drivers_deck.py and read by benches/drivers_post.py). santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
 the latch-up and wide-metal spacing rules; `make rules` runs them on every built cell before the
 sign-off, and doc/primitives.rst gives each cell's figures. doc/design_review.rst lists the findings of the
 plan's reviews with what covers each. The parts of the specification that are not built or not
