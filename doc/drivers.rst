@@ -66,8 +66,9 @@ VDD; one ptap ring on VSS surrounds both rows and is the cell's only substrate t
 has a Metal2 gate channel on its outer side and a source and drain channel on its inner side,
 and every channel lane carries the same net of all six bits, trimmed to each bit's span.
 Metal3 lines, two pitches apart, join each net's pieces in the four channels and carry the
-pins D0 to D5, GP0 to GP5 and GN0 to GN5. The cell is 2163.2 um2 (commit 8128717, signoff's
-drc run).
+pins D0 to D5, GP0 to GP5 and GN0 to GN5. The cell is 2163.2 um2 (``signoff run
+signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone of commit 224975c, where the
+cell passed drc, lvs and pex).
 
 .. list-table:: Pins
    :header-rows: 1
@@ -146,8 +147,10 @@ Targets
 Figures
 -------
 
-From ``signoff sim signoff/idac6.toml drivers`` at commit 8128717 (extracted cells, every
-corner of signoff/idac6.toml). Each entry is the worst over the six bits and both edges.
+From ``signoff run signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone of commit
+224975c (extracted cells, every corner of signoff/idac6.toml); the make and break delays and
+the MSB's second reading are from ``signoff sim signoff/idac6.toml drivers`` at commit 8128717,
+whose row figures are the same. Each entry is the worst over the six bits and both edges.
 
 .. list-table::
    :header-rows: 1

@@ -77,9 +77,9 @@ installs with it; the tests need `pytest`.
 ## CI time
 
 One whole `bash .ci/run` on a clean clone, with an empty HOME and on two cores
-(`taskset -c 0,1`), took 4 min 14 s at commit fde938c: 98 s of tests, and the rest for the
-install, the build, the own rule checks and the sign-off with its benches (the bias bench among
-them), 40-sample matching and bias rows and seven planted faults. It is to be timed again
+(`taskset -c 0,1`), took 7 min 1 s at commit 224975c: 87 s of tests, 260 s of spec rows and
+the rest for the install, the build, the own rule checks, drc, lvs, pex and nine planted
+faults. The driver bench, at every corner, is the largest new part of that time. It is to be timed again
 before each change that adds a bench; the budget is 60 minutes. The sizing studies
 (`make sizing`, doc/primitive_sizing.py, doc/placement.py, doc/array_gradient.py, doc/bias_study.py) and the
 array datasheet (doc/unit_array.py) are not part of CI.
