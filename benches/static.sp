@@ -1,0 +1,40 @@
+* IDAC6 static: DNL, INL, full scale and supply current over one DC sweep of the code
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.param vdd=1.2
+
+* SUPPLIES AND REFERENCE
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref iref vss 1u
+
+* CODE, DECODED TO D0 TO D5
+* The code source steps 0 to 63; each bit is the code's binary digit at the supply level.
+Vcode code 0 0
+Bd0 d0 0 V = {vdd}*(floor(v(code) + 0.5) - 2*floor((floor(v(code) + 0.5))/2))
+Bd1 d1 0 V = {vdd}*(floor((floor(v(code) + 0.5))/2) - 2*floor((floor(v(code) + 0.5))/4))
+Bd2 d2 0 V = {vdd}*(floor((floor(v(code) + 0.5))/4) - 2*floor((floor(v(code) + 0.5))/8))
+Bd3 d3 0 V = {vdd}*(floor((floor(v(code) + 0.5))/8) - 2*floor((floor(v(code) + 0.5))/16))
+Bd4 d4 0 V = {vdd}*(floor((floor(v(code) + 0.5))/16) - 2*floor((floor(v(code) + 0.5))/32))
+Bd5 d5 0 V = {vdd}*(floor((floor(v(code) + 0.5))/32) - 2*floor((floor(v(code) + 0.5))/64))
+
+* MACRO AND LOADS
+xdac vdd vss iref d0 d1 d2 d3 d4 d5 outp outn idac6
+Vmp outp outp_load 0
+Vmn outn outn_load 0
+Rp outp_load vss 5k
+Cp outp_load vss 1p
+Rn outn_load vss 5k
+Cn outn_load vss 1p
+
+.control
+set num_threads=1
+dc Vcode 0 63 1
+let ioutp = i(vmp)
+let ioutn = i(vmn)
+let idd = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata static.txt v(code) ioutp ioutn idd
+.endc
+.end
