@@ -10,7 +10,8 @@ PYTHON ?= python3
 CELLS := idac6_unit idac6_array guard_ring_ptap guard_ring_ntap current_mirror_1x4 cascoded_mirror_1x4 \
 	matched_pair_n idac6_bias idac6_switches idac6_drivers
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+# the macro's schematic is its cells' symbols; it has no layout yet
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/idac6.spice
 SOURCES := $(wildcard santile/*.py santile/*/*.py)
 
 .PHONY: all setup layout netlist rings rules signoff test sizing clean
@@ -42,8 +43,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	rm -f $@
 	-xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
-	  --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/netlist $<
+	  --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o build/netlist $<
 	@grep -qi '^\.subckt $* ' $@ || (echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1)
+
+build/netlist/idac6.spice: $(filter-out xschem/idac6.sch,$(wildcard xschem/idac6_*.sch xschem/idac6_*.sym))
 
 # own stand-in for lvs on the ring cells, which hold no device
 rings: $(GDS) | setup

@@ -26,27 +26,47 @@ SYMBOLS = {
                       *((f"D{bit}", "left", "in") for bit in range(6)),
                       *((f"GP{bit}", "right", "out") for bit in range(6)),
                       *((f"GN{bit}", "right", "out") for bit in range(6))],
+    "idac6": [("VDD", "top", "inout"), ("VSS", "bottom", "inout"), ("IREF", "left", "inout"),
+              *((f"D{bit}", "left", "in") for bit in range(6)),
+              ("OUTP", "right", "out"), ("OUTN", "right", "out")],
 }
 
 
+def half_height(pins):
+    sides = {side: [pin for pin in pins if pin[1] == side] for side in ("left", "right")}
+    return (max(len(sides["left"]), len(sides["right"]), 1) * 20 + 20) // 2
+
+
+def pin_points(pins):
+    """Where each pin's wire ends, in the symbol's own coordinates."""
+    half = half_height(pins)
+    points = {}
+    for side in ("left", "right", "top", "bottom"):
+        named = [pin for pin in pins if pin[1] == side]
+        for index, (name, _, _) in enumerate(named):
+            if side in ("left", "right"):
+                points[name] = (-80 if side == "left" else 80, -half + 20 + 20 * index)
+            else:
+                points[name] = (-20 + 40 * index, -half - 20 if side == "top" else half + 20)
+    return points
+
+
 def symbol(cell, pins):
-    sides = {side: [pin for pin in pins if pin[1] == side] for side in ("left", "right", "top", "bottom")}
-    half = (max(len(sides["left"]), len(sides["right"]), 1) * 20 + 20) // 2
+    half = half_height(pins)
+    points = pin_points(pins)
     lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}",
              "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
              "V {}", "S {}", "E {}",
              f"P 4 5 -60 {-half} 60 {-half} 60 {half} -60 {half} -60 {-half} {{}}"]
     for name, side, direction in pins:
-        index = sides[side].index((name, side, direction))
+        x, y = points[name]
         if side in ("left", "right"):
-            y = -half + 20 + 20 * index
-            x, inner = (-80, -60) if side == "left" else (80, 60)
+            inner = -60 if side == "left" else 60
             lines.append(f"L 4 {x} {y} {inner} {y} {{}}")
             text_x, flip = (-55, 0) if side == "left" else (55, 1)
             text = f"T {{{name}}} {text_x} {y - 6} 0 {flip} 0.2 0.2 {{}}"
         else:
-            x = -20 + 40 * index
-            y, inner = (-half - 20, -half) if side == "top" else (half + 20, half)
+            inner = -half if side == "top" else half
             lines.append(f"L 4 {x} {y} {x} {inner} {{}}")
             text = f"T {{{name}}} {x - 10} {-half + 4 if side == 'top' else half - 16} 0 0 0.2 0.2 {{}}"
         lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={direction}}}")
