@@ -1,19 +1,16 @@
 """Edge figures of the IDAC6 drivers from the wrdata table of the driver bench's transient."""
 
-import math
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
+from santile import wrdata
 from santile.idac6.drivers import BITS
 from santile.spice import SimulationError
 
 WINDOW = 1.5e-9
 EDGES = ("rise", "fall")
 SIGNALS = ("d", "gp", "gn", "x", "ip", "in", "vthp", "vthn")
-WRAPPED = re.compile(r"^v\((.+)\)$")
 
 
 @dataclass(frozen=True)
@@ -32,46 +29,9 @@ class Edge:
 
 
 # READING
-def column_name(header):
-    name = header.lower()
-    match = WRAPPED.match(name)
-    return match.group(1) if match else name
-
-
 def read_table(path):
-    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by bare name."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SimulationError(f"cannot read the driver waveforms {path}: "
-                              f"{error.strerror}") from None
-    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if len(rows) < 3:
-        raise SimulationError(f"{path} holds no header and rows of the driver waveforms")
-    names = [column_name(header) for header in rows[0][1]]
-    for name in names:
-        if names.count(name) > 1:
-            raise SimulationError(f"{path}: column {name} stands {names.count(name)} times")
-
-    values = np.empty((len(rows) - 1, len(names)))
-    for row, (number, fields) in enumerate(rows[1:]):
-        if len(fields) != len(names):
-            raise SimulationError(f"{path} line {number}: {len(fields)} fields where the header "
-                                  f"names {len(names)}")
-        for column, field in enumerate(fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise SimulationError(f"{path} line {number}: {names[column]} is '{field}', "
-                                      f"not a number") from None
-            if not math.isfinite(value):
-                raise SimulationError(f"{path} line {number}: {names[column]} is {field}")
-            values[row, column] = value
-    table = dict(zip(names, values.T))
-    for name in ("time", "vdd"):
-        if name not in table:
-            raise SimulationError(f"{path} has no column {name}")
+    table = wrdata.read_table(path, "driver waveforms")
+    wrdata.require(table, path, ("time", "vdd"))
     if np.any(np.diff(table["time"]) <= 0):
         raise SimulationError(f"{path}: time does not rise at every row")
     return table
