@@ -1,0 +1,43 @@
+import importlib
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    """The module santile.name, from this repository where the installed santile lacks it."""
+    try:
+        return importlib.import_module(f"santile.{name}")
+    except ImportError:
+        # Drop an installed santile that predates this module: it would hide the repository's.
+        for loaded in [loaded for loaded in sys.modules if loaded.split(".")[0] == "santile"]:
+            del sys.modules[loaded]
+        sys.path.insert(0, str(ROOT))
+        return importlib.import_module(f"santile.{name}")
+
+
+def main(arguments, command, table, figures, digits):
+    """Prints figures(path) as name = value lines, path being the one argument or table in
+    SIGNOFF_DIR; 1 with the message on stderr on any error."""
+    from santile.errors import SantileError
+
+    if len(arguments) > 1:
+        print(f"usage: {command}.py [{table}]", file=sys.stderr)
+        return 1
+    if arguments:
+        path = Path(arguments[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / table
+    else:
+        print(f"{command}: SIGNOFF_DIR is not set and no file is given", file=sys.stderr)
+        return 1
+    try:
+        values = figures(path)
+    except SantileError as error:
+        print(f"{command}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.{digits}f}")
+    return 0
