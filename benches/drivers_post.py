@@ -1,41 +1,8 @@
 #!/usr/bin/env python3
-import os
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-
-try:
-    from santile import driver_edges
-except ImportError:
-    # Drop an installed santile that predates this module: it would hide the repository's.
-    for name in [name for name in sys.modules if name.split(".")[0] == "santile"]:
-        del sys.modules[name]
-    sys.path.insert(0, str(ROOT))
-    from santile import driver_edges
-from santile.errors import SantileError
-
-
-def main(arguments):
-    if len(arguments) > 1:
-        print("usage: drivers_post.py [drivers.txt]", file=sys.stderr)
-        return 1
-    if arguments:
-        path = Path(arguments[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "drivers.txt"
-    else:
-        print("drivers_post: SIGNOFF_DIR is not set and no file is given", file=sys.stderr)
-        return 1
-    try:
-        values = driver_edges.figures(path)
-    except SantileError as error:
-        print(f"drivers_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.3f}")
-    return 0
-
+import post
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    driver_edges = post.load("driver_edges")
+    sys.exit(post.main(sys.argv[1:], "drivers_post", "drivers.txt", driver_edges.figures, 3))
