@@ -28,8 +28,9 @@ def codes(values, path):
         raise SimulationError(f"{path}: code {code} stands {counts[code]} times")
     if np.any(counts == 0):
         missing = np.flatnonzero(counts == 0)
-        raise SimulationError(f"{path}: code {', '.join(map(str, missing[:5]))}"
-                              f"{' and more' if missing.size > 5 else ''} missing")
+        listed = ", ".join(map(str, missing[:5])) + (" and more" if missing.size > 5 else "")
+        raise SimulationError(f"{path}: code{'s' if missing.size > 1 else ''} {listed} "
+                              f"{'are' if missing.size > 1 else 'is'} missing")
     late = np.flatnonzero(whole != np.arange(CODES))
     if late.size:
         raise SimulationError(f"{path}: code {whole[late[0]]} stands where code {late[0]} belongs")

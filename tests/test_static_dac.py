@@ -117,7 +117,7 @@ def test_a_reversed_dac_is_an_error(tmp_path):
 
 
 @pytest.mark.parametrize("code, message", [
-    (np.delete(CODE, 17), "code 17 missing"),
+    (np.delete(CODE, 17), "code 17 is missing"),
     (np.where(CODE == 18, 17, CODE), "code 17 stands 2 times"),
     (np.where(CODE == 20, 21, np.where(CODE == 21, 20, CODE)), "code 21 stands where code 20"),
     (np.where(CODE == 5, 5.01, CODE), "code 5.01 is not a whole number"),
