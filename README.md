@@ -38,7 +38,10 @@ minute), which chose the resistor bias over a replica branch by the least margin
 benches/bias.sp measures those margins with the macro's own bias on the extracted cells, and
 doc/bias_switches.rst is the datasheet of the bias and the switch pairs. doc/drivers.rst gives the
 drivers, the targets of their rows and the figures of the driver bench (benches/drivers.sp,
-typed out by benches/drivers_deck.py and read by benches/drivers_post.py). santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
+typed out by benches/drivers_deck.py and read by benches/drivers_post.py). xschem/idac6.sch is
+the macro's schematic from its cells' symbols; the macro has no layout yet, so the static bench
+(benches/static.sp, read by benches/static_post.py) is written and tested on a stand-in but not
+yet run by the sign-off. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
 the latch-up and wide-metal spacing rules; `make rules` runs them on every built cell before the
 sign-off, and doc/primitives.rst gives each cell's figures. doc/design_review.rst lists the findings of the
 plan's reviews with what covers each. The parts of the specification that are not built or not
