@@ -4,6 +4,7 @@ import numpy as np
 
 from santile import wrdata
 from santile.spice import SimulationError
+from santile.systematic import endpoint, worst
 
 CODES = 64
 WHOLE = 1e-6             # code, from a whole number
@@ -46,22 +47,13 @@ def read_sweep(path):
 
 # FIGURES
 def linearity(outp, path):
-    """Endpoint LSB (A), DNL of codes 1 to 63 and INL of codes 0 to 63 (LSB) of OUTP's current."""
-    lsb = (outp[-1] - outp[0]) / (CODES - 1)
-    if lsb <= 0:
-        raise SimulationError(f"{path}: OUTP's current changes by {lsb * (CODES - 1) * 1e6:.4g} uA "
-                              f"from code 0 to {CODES - 1}, so the endpoint LSB is not positive")
-    dnl = np.diff(outp) / lsb - 1
-    inl = (outp - outp[0] - np.arange(CODES) * lsb) / lsb
-    return lsb, dnl, inl
-
-
-def worst(errors):
-    """Index of the largest magnitude. A binary DAC whose bits add exactly has equal and
-    opposite INL at complementary codes, so ties within TIE go to the lowest code to
-    keep the reported code from hanging on rounding."""
-    size = np.abs(errors)
-    return int(np.argmax(size >= size.max() - TIE))
+    """Endpoint LSB (A), and DNL of codes 1 to 63 and INL of codes 0 to 63 (LSB, by code) of
+    OUTP's current."""
+    span = outp[-1] - outp[0]
+    if span <= 0:
+        raise SimulationError(f"{path}: OUTP's current changes by {span * 1e6:.4g} uA from code 0 "
+                              f"to {CODES - 1}, so the endpoint LSB is not positive")
+    return endpoint([float(current) for current in outp])
 
 
 def figures(path):
@@ -71,11 +63,13 @@ def figures(path):
     lsb, dnl, inl = linearity(outp, path)
     departure = np.abs(outp + outn - (CODES - 1) * lsb) / lsb
 
-    dnl_code = worst(dnl) + 1
-    inl_code = worst(inl)
-    return {"dnl_max_lsb": float(abs(dnl[dnl_code - 1])),
+    # a DAC whose bits add exactly has equal and opposite INL at complementary codes, so ties
+    # within TIE go to the lowest code, which keeps the code from hanging on rounding
+    dnl_code, dnl_worst = worst(dnl, TIE)
+    inl_code, inl_worst = worst(inl, TIE)
+    return {"dnl_max_lsb": abs(dnl_worst),
             "dnl_code": dnl_code,
-            "inl_max_lsb": float(abs(inl[inl_code])),
+            "inl_max_lsb": abs(inl_worst),
             "inl_code": inl_code,
             "full_scale_ua": float(CODES * lsb * 1e6),
             "idd_max_ua": float(idd.max() * 1e6),

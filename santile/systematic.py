@@ -117,11 +117,21 @@ def check_pattern(pattern, weights):
 
 
 # TRANSFER
-def worst(values):
-    """(code, value) of the largest magnitude; within TIE of it, the lowest code."""
+def worst(values, tie=TIE):
+    """(code, value) of the largest magnitude; within tie of it, the lowest code."""
     largest = max(abs(value) for value in values.values())
-    code = min(code for code, value in values.items() if abs(value) >= largest - TIE)
+    code = min(code for code, value in values.items() if abs(value) >= largest - tie)
     return code, values[code]
+
+
+def endpoint(currents):
+    """Endpoint LSB, DNL (codes 1 up) and INL (every code) in LSB of the currents I(0) to
+    I(full); the span from code 0 to full must be above 0."""
+    full = len(currents) - 1
+    lsb = (currents[full] - currents[0]) / full
+    dnl = {code: (currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, full + 1)}
+    inl = {code: (currents[code] - currents[0]) / lsb - code for code in range(full + 1)}
+    return lsb, dnl, inl
 
 
 @dataclass(frozen=True)
@@ -159,9 +169,7 @@ def linearity(errors, weights=idac6.WEIGHTS):
     if not span > 0:
         raise ParameterError(f"errors leave a full-scale current of {span:g} units; the "
                              f"endpoint LSB needs one above 0")
-    lsb = span / full
-    dnl = {code: (currents[code] - currents[code - 1]) / lsb - 1 for code in codes[1:]}
-    inl = {code: (currents[code] - currents[0]) / lsb - code for code in codes}
+    lsb, dnl, inl = endpoint(currents)
     return Linearity(tuple(order), currents, lsb, dnl, inl)
 
 

@@ -203,8 +203,8 @@ def test_figures_agree_with_hand_values_on_the_bench(tmp_path):
     # by hand: I(k) is k uA plus 1 uA while bit 2 is set, so I(3) = 3, I(4) = 5, I(7) = I(8) = 8,
     # I(59) = 59 and I(63) = 64 uA
     lsb = 64 / 63
-    assert dnl[4 - 1] == pytest.approx((5 - 3) / lsb - 1, abs=1e-3)         # 0.96875
-    assert dnl[8 - 1] == pytest.approx((8 - 8) / lsb - 1, abs=1e-3)         # -1, and at 16 to 56
+    assert dnl[4] == pytest.approx((5 - 3) / lsb - 1, abs=1e-3)         # 0.96875
+    assert dnl[8] == pytest.approx((8 - 8) / lsb - 1, abs=1e-3)         # -1, and at 16 to 56
     assert inl[4] == pytest.approx((5 - 4 * lsb) / lsb, abs=1e-3)           # 0.921875
     assert inl[59] == pytest.approx((59 - 59 * lsb) / lsb, abs=1e-3)        # -0.921875
     assert values["dnl_max_lsb"] == pytest.approx(1, abs=1e-3)
