@@ -111,7 +111,6 @@ def gate_width(bits=BITS):
     return sum(device.size.w for device in all_devices(bits))
 
 
-
 # LAYOUT
 # The NMOS row sits over its gate channel with its sources and drains facing up; the PMOS row
 # sits in an NWell whose only tie is an ntap ring, sources and drains facing down. One ptap ring
@@ -122,7 +121,6 @@ SIGNALS = ("D", "DN", "DT", "DB", "GP", "GN")
 GATE_LANES = ("D", "DN", "DT", "GN", "DB", "GP")
 DRAIN_LANES = {"nmos": ("DN", "DT", "DB", "GP", "GN"),
                "pmos": ("DN", "DT", "DB", ("AM", "BM"), "GP", "GN")}
-RAIL = {"nmos": "VSS", "pmos": "VDD"}       # each row's source rail
 BIT_GAP = 0.6                               # um between the spans of two bits
 
 
