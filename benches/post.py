@@ -7,15 +7,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def load(name):
-    """The module santile.name, from this repository where the installed santile lacks it."""
-    try:
-        return importlib.import_module(f"santile.{name}")
-    except ImportError:
-        # Drop an installed santile that predates this module: it would hide the repository's.
-        for loaded in [loaded for loaded in sys.modules if loaded.split(".")[0] == "santile"]:
-            del sys.modules[loaded]
-        sys.path.insert(0, str(ROOT))
-        return importlib.import_module(f"santile.{name}")
+    """The module santile.name of this repository, ahead of any installed santile, since the
+    post belongs to the checkout whose bench it reads."""
+    sys.path.insert(0, str(ROOT))
+    return importlib.import_module(f"santile.{name}")
 
 
 def main(arguments, command, table, figures, digits):
