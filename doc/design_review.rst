@@ -238,8 +238,9 @@ R8 were found on the first landed layout.
        switch off.
      - The driver bench and its rows (doc/drivers.rst). The drivers' output
        NORs are cross-coupled, so each gate rises only after the other has
-       fallen; the worst crossing is 22 to 74 mV, by corner. The crossing row is
-       unmet at every corner and stands on signoff/pending: the unit switch
+       fallen; the worst crossing is 22 to 74 mV by corner (CI at
+       224975c). The crossing row is unmet at every corner and stands on
+       signoff/pending: the unit switch
        carries its current in weak inversion, so X less its threshold is
        -28 to -82 mV and no crossing at or above VSS lies under it. The peak
        rise of X is at most 13.4 mV.

@@ -50,10 +50,11 @@ nearly equal delay.
 Every device is 0.13 um long. Bit k's stages are scale(k) = 2^k + w unit stages wide, where w
 is the stage's own wiring in unit loads: 2 for the output NORs, whose load is mostly the bit's
 switch gates, and 8 for the input stages, whose load is mostly wiring. The extracted layout
-showed why the offsets are needed. With plain 2^k scaling, bit 0's internal nodes carried
-about 7 fF of wiring against 1 to 2 fF of gates, and its GP took about 1.5 ns to fall at tt.
-With an offset of 2 on every stage, bit 0 still made 124 ps after bit 5. With the offsets as
-drawn the spread is 16 ps at tt. Nothing is padded with dummy loads, so the switching
+showed why the offsets are needed. With plain 2^k scaling (the layout of commit dfad74b,
+``signoff sim signoff/idac6.toml drivers --corner tt``), bit 0's internal nodes carried about
+7 fF of wiring against 1 to 2 fF of gates, and its GP took about 1.5 ns to fall. With an offset
+of 2 on every stage (the same command on an uncommitted sizing), bit 0 still made 124 ps after
+bit 5. With the offsets as drawn the spread is 16 ps at tt (CI run below). Nothing is padded with dummy loads, so the switching
 charge of each bit stays in proportion to its own switches (design review R13). Fingers are at
 most 2.4 um wide, and the drivers hold 330 um of gate width in all.
 
