@@ -8,10 +8,9 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
 PYTHON ?= python3
 CELLS := idac6_unit idac6_array guard_ring_ptap guard_ring_ntap current_mirror_1x4 cascoded_mirror_1x4 \
-	matched_pair_n idac6_bias idac6_switches idac6_drivers
+	matched_pair_n idac6_bias idac6_switches idac6_drivers idac6
 GDS := $(CELLS:%=build/gds/%.gds)
-# the macro's schematic is its cells' symbols; it has no layout yet
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/idac6.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard santile/*.py santile/*/*.py)
 
 .PHONY: all setup layout netlist rings rules signoff test sizing clean

@@ -10,24 +10,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from santile import kit as kits  # noqa: E402
 from santile.draw import Drawer  # noqa: E402
 from santile import primitives, rings  # noqa: E402
-from santile.idac6 import array, bias, drivers, switches  # noqa: E402
+from santile.idac6 import array, bias, drivers, macro, switches  # noqa: E402
 
 RING_INSIDE = (8.0, 4.0)       # inside of the signed-off ring instances, um
 
 
 def cells(drawer):
     unit, _ = array.unit_cell(drawer)
-    sources, _ = array.array_cell(drawer)
+    sources = array.array_cell(drawer)
     ptap = rings.ring_cell(drawer, "guard_ring_ptap", "ptap", RING_INSIDE, "VSS")
     ntap = rings.ring_cell(drawer, "guard_ring_ntap", "ntap", RING_INSIDE, "VDD")
     mirror, _ = primitives.current_mirror(drawer, "current_mirror_1x4", primitives.MIRROR_UNIT)
     cascoded, _ = primitives.cascoded_mirror(drawer, "cascoded_mirror_1x4", primitives.MIRROR_UNIT,
                                              primitives.MIRROR_CASCODE)
     pair, _ = primitives.matched_pair(drawer, "matched_pair_n", primitives.PAIR_UNIT)
-    resistor, _ = bias.bias_cell(drawer)
-    steering, _ = switches.switches_cell(drawer)
-    gates, _ = drivers.drivers_cell(drawer)
-    return [unit, sources, ptap, ntap, mirror, cascoded, pair, resistor, steering, gates]
+    resistor = bias.bias_cell(drawer)
+    steering = switches.switches_cell(drawer)
+    gates = drivers.drivers_cell(drawer)
+    dac, _ = macro.macro_cell(drawer, sources, steering, gates, resistor)
+    return [unit, sources[0], ptap, ntap, mirror, cascoded, pair, resistor[0], steering[0],
+            gates[0], dac]
 
 
 def main(out):

@@ -1,0 +1,408 @@
+"""The IDAC6 macro: the array over its switch pairs and drivers, the bias beside them."""
+
+from dataclasses import dataclass
+
+from santile import guard_ring, route
+from santile.errors import ParameterError
+from santile.geometry import Box, snap_down, snap_up, to_dbu
+
+BITS = 6
+GAP = 1.0               # between the ptap rings of neighbouring cells, um
+PIN_LENGTH = 0.5        # of a pin shape along its wire, um
+BRIDGE = 2.0            # width of a Metal1 bridge between two ptap rings, um
+BRIDGE_PITCH = 20.0     # of the ring bridges, um
+
+
+def pins(bits=BITS):
+    """Port order of the schematic and the symbol."""
+    return ("VDD", "VSS", "IREF", *(f"D{bit}" for bit in range(bits)), "OUTP", "OUTN")
+
+
+@dataclass(frozen=True)
+class Vertical:
+    """A Metal3 line at x, fixed or free to move within [low, high]."""
+    net: str
+    x: int
+    low: int
+    high: int
+
+
+def spread(fixed, free, pitch, grid):
+    """x for every free line, nearest its wish and within its range, at least a pitch from
+    every other line; a line may sit exactly on a line of its own net. Returns {key: x}."""
+    taken = [(line.net, line.x) for line in fixed]
+    placed = {}
+    for key, line in free:
+        wish = snap_down(line.x, grid)
+        chosen = None
+        for step in range(0, line.high - line.low + 2 * grid, grid):
+            for x in (wish - step, wish + step):
+                if line.low <= x <= line.high and all(
+                        (net == line.net and other == x) or abs(other - x) >= pitch
+                        for net, other in taken):
+                    chosen = x
+                    break
+            if chosen is not None:
+                break
+        if chosen is None:
+            raise ParameterError(f"no room for the Metal3 line of {line.net} between x = "
+                                 f"{line.low} and {line.high} nm")
+        placed[key] = chosen
+        taken.append((line.net, chosen))
+    return placed
+
+
+def landing(drawer, cell, x, y, rules):
+    """A Metal1 pad up to Metal3, its Metal2 grown along y to the Metal2 minimum area."""
+    route.via_stack(drawer, cell, "Metal1", "Metal3", x, y, rules)
+    area = round(drawer.kit.rule("Mn_d") * 1e6)     # nm2
+    least = snap_up(-(-area // rules.line), rules.grid)
+    half = rules.line // 2
+    drawer.rect(cell, "Metal2", Box(x - half, y - least // 2, x - half + rules.line,
+                                    y - least // 2 + least))
+
+
+def nearest(x, low, high):
+    return min(max(x, low), high)
+
+
+def gap_to(x, low, high):
+    return max(low - x, 0, x - high)
+
+
+class Frame:
+    """A sub-cell's transformation into the macro, applied to boxes and points in nm."""
+
+    def __init__(self, pya, cell, trans):
+        self.pya = pya
+        self.cell = cell
+        self.trans = trans
+
+    def box(self, box):
+        moved = self.trans * self.pya.Box(box.left, box.bottom, box.right, box.top)
+        return Box(moved.left, moved.bottom, moved.right, moved.top)
+
+    @property
+    def bbox(self):
+        b = self.trans * self.cell.bbox()
+        return Box(b.left, b.bottom, b.right, b.top)
+
+
+def ring_plans(kit, routed):
+    """The ntap and ptap rings that primitives.ringed drew round a routed core."""
+    inner = guard_ring.plan_ring(kit, "ntap", routed["core"])
+    return inner, guard_ring.plan_ring(kit, "ptap", inner.well)
+
+
+def middle(box):
+    return ((box.left + box.right) // 2, (box.bottom + box.top) // 2)
+
+
+def span_box(track, span, across=True):
+    """A Metal2 track drawn along x from span[0] to span[1]."""
+    return Box(span[0], track.bottom, span[1], track.top)
+
+
+def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BITS):
+    """sources, steering, gates and resistor are (cell, info) of the built array, switches,
+    drivers and bias. The array lies on its long side with its bit lanes ending at its lower
+    edge; the switch pairs, mirrored so their X lanes face up, sit under it and the drivers
+    under them; the bias sits right of the switches with its pads up under VBP and VBC."""
+    import santile.draw as draw
+
+    pya = draw.pya
+    kit = drawer.kit
+    rules = route.rules(kit)
+    grid = rules.grid
+    gap = to_dbu(GAP)
+    half = rules.line // 2
+    pitch = rules.pitch("Metal3")
+
+    array, array_info = sources
+    switches, switch_info = steering
+    drivers, driver_info = gates
+    bias, bias_info = resistor
+
+    # PLACEMENT
+    def frame(cell, kind, dx, dy):
+        base = {"M45": pya.Trans.M45, "M0": pya.Trans.M0, "R0": pya.Trans.R0,
+                "R180": pya.Trans.R180}[kind]
+        return Frame(pya, cell, pya.Trans(base, pya.Vector(dx, dy)))
+
+    a = frame(array, "M45", 0, 0)
+    probe = frame(switches, "M0", 0, 0).bbox
+    switch_dy = a.bbox.bottom - gap - probe.top
+    probe = frame(bias, "R180", 0, 0).bbox
+    bias_dy = a.bbox.bottom - gap - probe.top
+
+    # the bias's VBP pad under the array's last VBP lane
+    routed = array_info["routed"]
+    lanes = {}
+    for track, span in routed["spans"].items():
+        lanes.setdefault(track.net, []).append(a.box(span_box(track, span)))
+    for net in lanes:
+        lanes[net].sort(key=lambda box: box.left)
+    vbp_pad, vbc_pad = (frame(bias, "R180", 0, 0).box(pad) for pad in bias_info["pads"])
+    vbp_lane = lanes["VBP"][-1]
+    bias_dx = middle(vbp_lane)[0] - middle(vbp_pad)[0]
+    b = frame(bias, "R180", bias_dx, bias_dy)
+    room = b.bbox.left - gap - frame(switches, "M0", 0, 0).bbox.right
+
+    # the switch pairs where the bit lanes of the array need the least jogs
+    switch_routed = switch_info["routed"]
+    pieces = {}
+    for track, span in switch_routed["spans"].items():
+        pieces[track.net] = frame(switches, "M0", 0, switch_dy).box(span_box(track, span))
+
+    def x_cost(dx):
+        total = 0
+        for bit in range(bits):
+            piece = pieces[f"X{bit}"]
+            low, high = piece.left + dx + half, piece.right + dx - half
+            total += min(gap_to(middle(lane)[0], low, high) for lane in lanes[f"B{bit}"])
+        return total
+
+    if room < 0:
+        raise ParameterError("the switch pairs and the bias do not fit under the array")
+    steps = range(0, room + 1, 50 * grid)
+    switch_dx = min(steps, key=lambda dx: (x_cost(dx), dx))
+    s = frame(switches, "M0", switch_dx, switch_dy)
+    pieces = {net: piece.moved(switch_dx, 0) for net, piece in pieces.items()}
+
+    probe = frame(drivers, "R0", 0, 0).bbox
+    driver_dy = s.bbox.bottom - gap - probe.top
+    lines = {net: frame(drivers, "R0", 0, driver_dy).box(box)
+             for net, box in driver_info["lines"].items()}
+    overlap = frame(drivers, "R0", 0, driver_dy).bbox.top > b.bbox.bottom
+    right_limit = (b.bbox.left - gap) if overlap else a.bbox.right
+    driver_room = right_limit - probe.right
+
+    def gate_cost(dx):
+        total = 0
+        for bit in range(bits):
+            for side in ("GP", "GN"):
+                piece = pieces[f"{side}{bit}"]
+                total += gap_to(middle(lines[f"{side}{bit}"])[0] + dx, piece.left + half,
+                                piece.right - half)
+        return total
+
+    lowest = a.bbox.left - probe.left
+    if driver_room < lowest:
+        raise ParameterError("the drivers do not fit under the switch pairs")
+    driver_dx = min(range(lowest, driver_room + 1, 50 * grid), key=lambda dx: (gate_cost(dx), dx))
+    d = frame(drivers, "R0", driver_dx, driver_dy)
+    lines = {net: box.moved(driver_dx, 0) for net, box in lines.items()}
+
+    outline = a.bbox.union(s.bbox).union(d.bbox).union(b.bbox)
+    if outline != a.bbox.union(d.bbox):
+        raise ParameterError("the macro outline is not the array's width by the stack's height")
+    shift = (-outline.left, -outline.bottom)
+    cell = drawer.layout.create_cell(name)
+    for part in (a, s, d, b):
+        part.trans = pya.Trans(pya.Vector(*shift)) * part.trans
+        drawer.insert(cell, part.cell, part.trans)
+
+    def moved(box):
+        return box.moved(*shift)
+
+    outline = moved(outline)
+    lanes = {net: [moved(box) for box in boxes] for net, boxes in lanes.items()}
+    pieces = {net: moved(box) for net, box in pieces.items()}
+    lines = {net: moved(box) for net, box in lines.items()}
+    vbp_lane = moved(vbp_lane)
+
+    # RINGS IN THE MACRO FRAME
+    a_ntap, a_ptap = ring_plans(kit, routed)
+    a_ntap_bar, a_ptap_bar = a.box(a_ntap.bars[2]), a.box(a_ptap.bars[2])
+    s_ntap, s_ptap = switch_info["ntap"], switch_info["ptap"]
+    d_ntap, d_ptap = driver_info["ntap"], driver_info["ptap"]
+    b_ring = bias_info["ring"]
+
+    # METAL4 TRACKS BETWEEN THE SWITCH LANES AND THE ARRAY
+    # IREF takes the lowest track above the bias's VBC pad; the bit jogs and the outputs share
+    # the others, top down
+    vbp_pad, vbc_pad = (b.box(pad) for pad in bias_info["pads"])
+    out_top = max(pieces["OUTP"].top, pieces["OUTN"].top)
+    x_slots = []
+    y = snap_down(middle(a_ntap_bar)[1] - pitch, grid)
+    while y - half > out_top + rules.space("Metal4"):
+        x_slots.append(y)
+        y -= pitch
+    above_pad = [y for y in x_slots if y - half > vbc_pad.top + rules.space("Metal3")]
+    if not above_pad:
+        raise ParameterError("no Metal4 track above the bias's VBC pad")
+    y_iref = above_pad[-1]
+    x_slots.remove(y_iref)
+
+    # BIT LANES TO THE SWITCH PAIRS
+    verticals = []          # (net, x, y0, y1) of every Metal3 line in the upper band
+    jobs = []
+    for bit in range(bits):
+        piece = pieces[f"X{bit}"]
+        low, high = piece.left + half, piece.right - half
+        lane = min(lanes[f"B{bit}"], key=lambda box: (gap_to(middle(box)[0], low, high),
+                                                       box.left))
+        jobs.append((f"X{bit}", lane, piece, low, high))
+    fixed = [Vertical(net, middle(lane)[0], 0, 0) for net, lane, _, _, _ in jobs]
+    fixed.append(Vertical("VBP", middle(vbp_lane)[0], 0, 0))
+    out_wish = {"OUTP": pieces["OUTP"].right - half - pitch,
+                "OUTN": pieces["OUTN"].right - half - 3 * pitch}
+    free = [(index, Vertical(net, nearest(middle(lane)[0], low, high), low, high))
+            for index, (net, lane, piece, low, high) in enumerate(jobs)]
+    free += [(net, Vertical(net, x, pieces[net].left + half, pieces[net].right - half))
+             for net, x in out_wish.items()]
+    placed = spread(fixed, free, pitch, grid)
+
+    slots = iter(x_slots)
+    for index, (net, lane, piece, _, _) in enumerate(jobs):
+        x_lane, y_lane = middle(lane)[0], lane.bottom + half
+        x_pair, y_pair = placed[index], middle(piece)[1]
+        route.via(drawer, cell, "Metal2", x_lane, y_lane, rules)
+        route.via(drawer, cell, "Metal2", x_pair, y_pair, rules)
+        if x_lane == x_pair:
+            route.vertical(drawer, cell, "Metal3", x_lane, y_pair, y_lane, rules)
+            continue
+        try:
+            y_track = next(slots)
+        except StopIteration:
+            raise ParameterError("too few Metal4 tracks between the array and the switch pairs")
+        route.vertical(drawer, cell, "Metal3", x_lane, y_track, y_lane, rules)
+        route.vertical(drawer, cell, "Metal3", x_pair, y_pair, y_track, rules)
+        route.via(drawer, cell, "Metal3", x_lane, y_track, rules)
+        route.via(drawer, cell, "Metal3", x_pair, y_track, rules)
+        route.horizontal(drawer, cell, "Metal4", y_track, x_lane, x_pair, rules)
+
+    # OUTPUTS TO THE RIGHT EDGE
+    out_pins = {}
+    for net in ("OUTP", "OUTN"):
+        x = placed[net]
+        y_lane = middle(pieces[net])[1]
+        try:
+            y_track = next(slots)
+        except StopIteration:
+            raise ParameterError("too few Metal4 tracks for the outputs")
+        route.via(drawer, cell, "Metal2", x, y_lane, rules)
+        route.via(drawer, cell, "Metal3", x, y_track, rules)
+        route.vertical(drawer, cell, "Metal3", x, y_lane, y_track, rules)
+        route.horizontal(drawer, cell, "Metal4", y_track, x - half, outline.right, rules)
+        out_pins[net] = Box(outline.right - to_dbu(PIN_LENGTH), y_track - half,
+                            outline.right, y_track - half + rules.line)
+
+    # BIAS: VBP STRAIGHT UP, VBC THROUGH THE IREF TRACK
+    x_vbp, y_vbp = middle(vbp_pad)
+    if x_vbp != middle(vbp_lane)[0]:
+        raise ParameterError("the bias's VBP pad is not under the array's VBP lane")
+    landing(drawer, cell, x_vbp, y_vbp, rules)
+    route.via(drawer, cell, "Metal2", x_vbp, vbp_lane.bottom + half, rules)
+    route.vertical(drawer, cell, "Metal3", x_vbp, y_vbp, vbp_lane.bottom + half, rules)
+
+    x_vbc, y_vbc = middle(vbc_pad)
+    vbc_lane = min(lanes["VBC"], key=lambda box: abs(middle(box)[0] - x_vbc))
+    x_lane = middle(vbc_lane)[0]
+    if abs(x_lane - x_vbc) < pitch or abs(x_lane - x_vbp) < pitch:
+        raise ParameterError("the VBC lane nearest the bias's VBC pad is too close to a pad line")
+    landing(drawer, cell, x_vbc, y_vbc, rules)
+    route.vertical(drawer, cell, "Metal3", x_vbc, y_vbc, y_iref, rules)
+    route.via(drawer, cell, "Metal3", x_vbc, y_iref, rules)
+    route.via(drawer, cell, "Metal3", x_lane, y_iref, rules)
+    route.vertical(drawer, cell, "Metal3", x_lane, y_iref, vbc_lane.bottom + half, rules)
+    route.via(drawer, cell, "Metal2", x_lane, vbc_lane.bottom + half, rules)
+    route.horizontal(drawer, cell, "Metal4", y_iref, x_vbc - half, outline.right, rules)
+    out_pins["IREF"] = Box(outline.right - to_dbu(PIN_LENGTH), y_iref - half,
+                           outline.right, y_iref - half + rules.line)
+
+    # REFERENCE UNIT: ITS LANE RUNS ON UNDER THE VBP STRAP
+    ref = lanes["REF"][0]
+    strap = next(strap for strap in routed["straps"] if strap.net == "VBP")
+    strap_y = middle(a.box(Box(strap.left, 0, strap.right, 1)))[1]
+    if not ref.top < strap_y:
+        raise ParameterError("the reference lane does not end short of the VBP strap")
+    drawer.rect(cell, "Metal2", Box(ref.left, ref.top - rules.line, ref.right, strap_y + half))
+    route.via(drawer, cell, "Metal2", middle(ref)[0], strap_y, rules)
+
+    # GATES: DRIVER LINES UP TO THE SWITCH GATE LANES
+    metal3_top = max(box.top for box in lines.values())
+    gate_jobs = []
+    for bit in range(bits):
+        for side in ("GP", "GN"):
+            net = f"{side}{bit}"
+            piece = pieces[net]
+            gate_jobs.append((net, lines[net], piece, piece.left + half, piece.right - half))
+    fixed = [Vertical(net, middle(line)[0], 0, 0) for net, line, _, _, _ in gate_jobs]
+    free = [(index, Vertical(net, nearest(middle(line)[0], low, high), low, high))
+            for index, (net, line, _, low, high) in enumerate(gate_jobs)]
+    placed = spread(fixed, free, pitch, grid)
+    gate_lane_bottom = min(pieces[net].bottom for net, _, _, _, _ in gate_jobs)
+    y = snap_up(metal3_top + rules.space("Metal3") + half, grid)
+    gate_slots = []
+    while y + half + rules.space("Metal4") < gate_lane_bottom:
+        gate_slots.append(y)
+        y += pitch
+    slots = iter(gate_slots)
+    for index, (net, line, piece, _, _) in enumerate(gate_jobs):
+        x_line, x_pair, y_pair = middle(line)[0], placed[index], middle(piece)[1]
+        route.via(drawer, cell, "Metal2", x_pair, y_pair, rules)
+        if x_line == x_pair:
+            route.vertical(drawer, cell, "Metal3", x_line, line.top - half, y_pair, rules)
+            continue
+        try:
+            y_track = next(slots)
+        except StopIteration:
+            raise ParameterError("too few Metal4 tracks between the drivers and the switch pairs")
+        route.vertical(drawer, cell, "Metal3", x_line, line.top - half, y_track, rules)
+        route.vertical(drawer, cell, "Metal3", x_pair, y_track, y_pair, rules)
+        route.via(drawer, cell, "Metal3", x_line, y_track, rules)
+        route.via(drawer, cell, "Metal3", x_pair, y_track, rules)
+        route.horizontal(drawer, cell, "Metal4", y_track, x_line, x_pair, rules)
+
+    # SUPPLIES: VSS BRIDGES IN METAL1, VDD BRIDGES IN METAL2
+    def bridges(upper_bar, lower_bar, layer, xs):
+        for x in xs:
+            if layer == "Metal1":
+                width = to_dbu(BRIDGE)
+                drawer.rect(cell, "Metal1", Box(x - width // 2, lower_bar.bottom,
+                                                x - width // 2 + width, upper_bar.top))
+            else:
+                y_top, y_bottom = middle(upper_bar)[1], middle(lower_bar)[1]
+                route.via(drawer, cell, "Metal1", x, y_top, rules)
+                route.via(drawer, cell, "Metal1", x, y_bottom, rules)
+                route.vertical(drawer, cell, "Metal2", x, y_bottom, y_top, rules)
+
+    def along(first, second, margin):
+        low = max(first.left, second.left) + margin
+        high = min(first.right, second.right) - margin
+        count = max(2, (high - low) // to_dbu(BRIDGE_PITCH) + 1)
+        return [snap_down(low + (high - low) * index // (count - 1), grid)
+                for index in range(count)]
+
+    s_top_ptap, s_bottom_ptap = s.box(s_ptap.bars[0]), s.box(s_ptap.bars[1])
+    s_top_ntap, s_bottom_ntap = s.box(s_ntap.bars[0]), s.box(s_ntap.bars[1])
+    d_top_ptap, d_top_ntap = d.box(d_ptap.bars[1]), d.box(d_ntap.bars[1])
+    b_top_ptap = b.box(b_ring.bars[0])
+    margin = to_dbu(BRIDGE)
+    bridges(a_ptap_bar, s_top_ptap, "Metal1", along(a_ptap_bar, s_top_ptap, margin))
+    bridges(s_bottom_ptap, d_top_ptap, "Metal1", along(s_bottom_ptap, d_top_ptap, margin))
+    bridges(a_ptap_bar, b_top_ptap, "Metal1", [middle(b_top_ptap)[0]])
+
+    supply_xs = sorted(a.box(Box(0, track.bottom, 1, track.top)).left + half
+                       for track in routed["supply_tracks"])
+    inside = [x for x in supply_xs if s_top_ntap.left + margin < x < s_top_ntap.right - margin]
+    if len(inside) < 2:
+        raise ParameterError("fewer than two array supply lanes lie over the switch pairs")
+    step = max(1, len(inside) // 4)
+    bridges(a_ntap_bar, s_top_ntap, "Metal2", inside[::step])
+    bridges(s_bottom_ntap, d_top_ntap, "Metal2", along(s_bottom_ntap, d_top_ntap, margin))
+
+    # PINS ON THE LOWER AND RIGHT EDGES
+    for net in ("VDD", "VSS", *(f"D{bit}" for bit in range(bits))):
+        line = lines[net]
+        drawer.rect(cell, "Metal3", Box(line.left, outline.bottom, line.right, line.bottom))
+        drawer.pin(cell, net, Box(line.left, outline.bottom, line.right,
+                                  outline.bottom + to_dbu(PIN_LENGTH)), "Metal3")
+    for net, box in out_pins.items():
+        drawer.pin(cell, net, box, "Metal4")
+
+    bbox = cell.bbox()
+    if Box(bbox.left, bbox.bottom, bbox.right, bbox.top) != outline:
+        raise ParameterError("the macro's routing reaches beyond the outline of its cells")
+    return cell, {"outline": outline, "switch_dx": switch_dx, "driver_dx": driver_dx}
