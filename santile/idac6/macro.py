@@ -52,6 +52,39 @@ def spread(fixed, free, pitch, grid):
     return placed
 
 
+def plan_lines(jobs, pitch, grid, fixed=(), others=()):
+    """Metal3 lines from a source to a piece of lane. jobs: (net, sources, low, high), each a
+    line from the nearest of its source x's down or up to a point of [low, high]; fixed: more
+    Verticals that stay where they are; others: more free Verticals. Returns the source and
+    target x of every job, the x of every other line, and the summed jog length (nm)."""
+    sources = {net: min(xs, key=lambda x: (gap_to(x, low, high), x))
+               for net, xs, low, high in jobs}
+    standing = [*fixed, *(Vertical(net, x, x, x) for net, x in sources.items())]
+    free = [(net, Vertical(net, nearest(sources[net], low, high), low, high))
+            for net, _, low, high in jobs]
+    free += [(line.net, line) for line in others]
+    placed = spread(standing, free, pitch, grid)
+    routes = {net: (sources[net], placed[net]) for net, _, _, _ in jobs}
+    jog = sum(abs(target - source) for source, target in routes.values())
+    return routes, {line.net: placed[line.net] for line in others}, jog
+
+
+def best_offset(steps, plan):
+    """The offset of steps whose plan(offset) has the least jog, the first of equals; offsets
+    whose plan finds no room are skipped."""
+    best = None
+    for offset in steps:
+        try:
+            result = plan(offset)
+        except ParameterError:
+            continue
+        if best is None or result[-1] < best[1][-1]:
+            best = (offset, result)
+    if best is None:
+        raise ParameterError("no offset leaves room for every Metal3 line")
+    return best
+
+
 def landing(drawer, cell, x, y, rules):
     """A Metal1 pad up to Metal3, its Metal2 grown along y to the Metal2 minimum area."""
     route.via_stack(drawer, cell, "Metal1", "Metal3", x, y, rules)
@@ -103,11 +136,14 @@ def span_box(track, span, across=True):
     return Box(span[0], track.bottom, span[1], track.top)
 
 
-def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BITS):
+def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BITS,
+               switch_turn="R180", driver_turn="M90"):
     """sources, steering, gates and resistor are (cell, info) of the built array, switches,
     drivers and bias. The array lies on its long side with its bit lanes ending at its lower
-    edge; the switch pairs, mirrored so their X lanes face up, sit under it and the drivers
-    under them; the bias sits right of the switches with its pads up under VBP and VBC."""
+    edge. The switch pairs sit under it turned half round, so their X lanes face up and bit 0
+    comes nearest the array's centre, where its unit lies; the drivers sit under them, mirrored
+    to keep their bits under the same bits. The bias sits right of the switch pairs with its
+    pads up, VBP under the array's last VBP lane."""
     import santile.draw as draw
 
     pya = draw.pya
@@ -126,11 +162,11 @@ def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BI
     # PLACEMENT
     def frame(cell, kind, dx, dy):
         base = {"M45": pya.Trans.M45, "M0": pya.Trans.M0, "R0": pya.Trans.R0,
-                "R180": pya.Trans.R180}[kind]
+                "R180": pya.Trans.R180, "M90": pya.Trans.M90}[kind]
         return Frame(pya, cell, pya.Trans(base, pya.Vector(dx, dy)))
 
     a = frame(array, "M45", 0, 0)
-    probe = frame(switches, "M0", 0, 0).bbox
+    probe = frame(switches, switch_turn, 0, 0).bbox
     switch_dy = a.bbox.bottom - gap - probe.top
     probe = frame(bias, "R180", 0, 0).bbox
     bias_dy = a.bbox.bottom - gap - probe.top
@@ -146,51 +182,52 @@ def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BI
     vbp_lane = lanes["VBP"][-1]
     bias_dx = middle(vbp_lane)[0] - middle(vbp_pad)[0]
     b = frame(bias, "R180", bias_dx, bias_dy)
-    room = b.bbox.left - gap - frame(switches, "M0", 0, 0).bbox.right
+    probe = frame(switches, switch_turn, 0, 0).bbox
+    switch_range = (a.bbox.left - probe.left, b.bbox.left - gap - probe.right)
 
     # the switch pairs where the bit lanes of the array need the least jogs
     switch_routed = switch_info["routed"]
     pieces = {}
     for track, span in switch_routed["spans"].items():
-        pieces[track.net] = frame(switches, "M0", 0, switch_dy).box(span_box(track, span))
+        pieces[track.net] = frame(switches, switch_turn, 0, switch_dy).box(span_box(track, span))
+    outputs = ("OUTP", "OUTN")
 
-    def x_cost(dx):
-        total = 0
-        for bit in range(bits):
-            piece = pieces[f"X{bit}"]
-            low, high = piece.left + dx + half, piece.right + dx - half
-            total += min(gap_to(middle(lane)[0], low, high) for lane in lanes[f"B{bit}"])
-        return total
+    def x_plan(dx):
+        jobs = [(f"X{bit}", [middle(lane)[0] for lane in lanes[f"B{bit}"]],
+                 pieces[f"X{bit}"].left + dx + half, pieces[f"X{bit}"].right + dx - half)
+                for bit in range(bits)]
+        stubs = [Vertical(net, pieces[net].right + dx - half - (2 * index + 1) * pitch,
+                          pieces[net].left + dx + half, pieces[net].right + dx - half)
+                 for index, net in enumerate(outputs)]
+        return plan_lines(jobs, pitch, grid, [Vertical("VBP", middle(vbp_lane)[0], 0, 0)],
+                          stubs)
 
-    if room < 0:
+    if switch_range[1] < switch_range[0]:
         raise ParameterError("the switch pairs and the bias do not fit under the array")
-    steps = range(0, room + 1, 50 * grid)
-    switch_dx = min(steps, key=lambda dx: (x_cost(dx), dx))
-    s = frame(switches, "M0", switch_dx, switch_dy)
+    switch_dx, (x_routes, stub_x, _) = best_offset(
+        range(switch_range[0], switch_range[1] + 1, 50 * grid), x_plan)
+    s = frame(switches, switch_turn, switch_dx, switch_dy)
     pieces = {net: piece.moved(switch_dx, 0) for net, piece in pieces.items()}
 
-    probe = frame(drivers, "R0", 0, 0).bbox
+    probe = frame(drivers, driver_turn, 0, 0).bbox
     driver_dy = s.bbox.bottom - gap - probe.top
-    lines = {net: frame(drivers, "R0", 0, driver_dy).box(box)
+    lines = {net: frame(drivers, driver_turn, 0, driver_dy).box(box)
              for net, box in driver_info["lines"].items()}
-    overlap = frame(drivers, "R0", 0, driver_dy).bbox.top > b.bbox.bottom
+    overlap = frame(drivers, driver_turn, 0, driver_dy).bbox.top > b.bbox.bottom
     right_limit = (b.bbox.left - gap) if overlap else a.bbox.right
-    driver_room = right_limit - probe.right
+    gate_nets = [f"{side}{bit}" for bit in range(bits) for side in ("GP", "GN")]
 
-    def gate_cost(dx):
-        total = 0
-        for bit in range(bits):
-            for side in ("GP", "GN"):
-                piece = pieces[f"{side}{bit}"]
-                total += gap_to(middle(lines[f"{side}{bit}"])[0] + dx, piece.left + half,
-                                piece.right - half)
-        return total
+    def gate_plan(dx):
+        jobs = [(net, [middle(lines[net])[0] + dx], pieces[net].left + half,
+                 pieces[net].right - half) for net in gate_nets]
+        return plan_lines(jobs, pitch, grid)
 
-    lowest = a.bbox.left - probe.left
-    if driver_room < lowest:
+    driver_range = (a.bbox.left - probe.left, right_limit - probe.right)
+    if driver_range[1] < driver_range[0]:
         raise ParameterError("the drivers do not fit under the switch pairs")
-    driver_dx = min(range(lowest, driver_room + 1, 50 * grid), key=lambda dx: (gate_cost(dx), dx))
-    d = frame(drivers, "R0", driver_dx, driver_dy)
+    driver_dx, (gate_routes, _, _) = best_offset(
+        range(driver_range[0], driver_range[1] + 1, 50 * grid), gate_plan)
+    d = frame(drivers, driver_turn, driver_dx, driver_dy)
     lines = {net: box.moved(driver_dx, 0) for net, box in lines.items()}
 
     outline = a.bbox.union(s.bbox).union(d.bbox).union(b.bbox)
@@ -210,6 +247,11 @@ def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BI
     pieces = {net: moved(box) for net, box in pieces.items()}
     lines = {net: moved(box) for net, box in lines.items()}
     vbp_lane = moved(vbp_lane)
+    dx, dy = shift
+    x_routes = {net: (source + dx, target + dx) for net, (source, target) in x_routes.items()}
+    stub_x = {net: x + dx for net, x in stub_x.items()}
+    gate_routes = {net: (source + dx, target + dx)
+                   for net, (source, target) in gate_routes.items()}
 
     # RINGS IN THE MACRO FRAME
     a_ntap, a_ptap = ring_plans(kit, routed)
@@ -235,28 +277,14 @@ def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BI
     x_slots.remove(y_iref)
 
     # BIT LANES TO THE SWITCH PAIRS
-    verticals = []          # (net, x, y0, y1) of every Metal3 line in the upper band
-    jobs = []
-    for bit in range(bits):
-        piece = pieces[f"X{bit}"]
-        low, high = piece.left + half, piece.right - half
-        lane = min(lanes[f"B{bit}"], key=lambda box: (gap_to(middle(box)[0], low, high),
-                                                       box.left))
-        jobs.append((f"X{bit}", lane, piece, low, high))
-    fixed = [Vertical(net, middle(lane)[0], 0, 0) for net, lane, _, _, _ in jobs]
-    fixed.append(Vertical("VBP", middle(vbp_lane)[0], 0, 0))
-    out_wish = {"OUTP": pieces["OUTP"].right - half - pitch,
-                "OUTN": pieces["OUTN"].right - half - 3 * pitch}
-    free = [(index, Vertical(net, nearest(middle(lane)[0], low, high), low, high))
-            for index, (net, lane, piece, low, high) in enumerate(jobs)]
-    free += [(net, Vertical(net, x, pieces[net].left + half, pieces[net].right - half))
-             for net, x in out_wish.items()]
-    placed = spread(fixed, free, pitch, grid)
-
     slots = iter(x_slots)
-    for index, (net, lane, piece, _, _) in enumerate(jobs):
-        x_lane, y_lane = middle(lane)[0], lane.bottom + half
-        x_pair, y_pair = placed[index], middle(piece)[1]
+    x_wires = {}
+    for bit in range(bits):
+        net = f"X{bit}"
+        x_lane, x_pair = x_routes[net]
+        lane = next(box for box in lanes[f"B{bit}"] if middle(box)[0] == x_lane)
+        y_lane, y_pair = lane.bottom + half, middle(pieces[net])[1]
+        x_wires[net] = (abs(x_pair - x_lane) + y_lane - y_pair) / 1000
         route.via(drawer, cell, "Metal2", x_lane, y_lane, rules)
         route.via(drawer, cell, "Metal2", x_pair, y_pair, rules)
         if x_lane == x_pair:
@@ -274,8 +302,8 @@ def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BI
 
     # OUTPUTS TO THE RIGHT EDGE
     out_pins = {}
-    for net in ("OUTP", "OUTN"):
-        x = placed[net]
+    for net in outputs:
+        x = stub_x[net]
         y_lane = middle(pieces[net])[1]
         try:
             y_track = next(slots)
@@ -322,25 +350,19 @@ def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BI
 
     # GATES: DRIVER LINES UP TO THE SWITCH GATE LANES
     metal3_top = max(box.top for box in lines.values())
-    gate_jobs = []
-    for bit in range(bits):
-        for side in ("GP", "GN"):
-            net = f"{side}{bit}"
-            piece = pieces[net]
-            gate_jobs.append((net, lines[net], piece, piece.left + half, piece.right - half))
-    fixed = [Vertical(net, middle(line)[0], 0, 0) for net, line, _, _, _ in gate_jobs]
-    free = [(index, Vertical(net, nearest(middle(line)[0], low, high), low, high))
-            for index, (net, line, _, low, high) in enumerate(gate_jobs)]
-    placed = spread(fixed, free, pitch, grid)
-    gate_lane_bottom = min(pieces[net].bottom for net, _, _, _, _ in gate_jobs)
+    gate_lane_bottom = min(pieces[net].bottom for net in gate_nets)
     y = snap_up(metal3_top + rules.space("Metal3") + half, grid)
     gate_slots = []
     while y + half + rules.space("Metal4") < gate_lane_bottom:
         gate_slots.append(y)
         y += pitch
     slots = iter(gate_slots)
-    for index, (net, line, piece, _, _) in enumerate(gate_jobs):
-        x_line, x_pair, y_pair = middle(line)[0], placed[index], middle(piece)[1]
+    gate_wires = {}
+    for net in gate_nets:
+        line = lines[net]
+        x_line, x_pair = gate_routes[net]
+        y_pair = middle(pieces[net])[1]
+        gate_wires[net] = (abs(x_pair - x_line) + y_pair - line.top) / 1000
         route.via(drawer, cell, "Metal2", x_pair, y_pair, rules)
         if x_line == x_pair:
             route.vertical(drawer, cell, "Metal3", x_line, line.top - half, y_pair, rules)
@@ -405,4 +427,5 @@ def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BI
     bbox = cell.bbox()
     if Box(bbox.left, bbox.bottom, bbox.right, bbox.top) != outline:
         raise ParameterError("the macro's routing reaches beyond the outline of its cells")
-    return cell, {"outline": outline, "switch_dx": switch_dx, "driver_dx": driver_dx}
+    return cell, {"outline": outline, "switch_dx": switch_dx, "driver_dx": driver_dx,
+                  "x_wires": x_wires, "gate_wires": gate_wires, "pins": out_pins}
