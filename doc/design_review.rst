@@ -156,8 +156,8 @@ R8 were found on the first landed layout.
        ff, 1.08 V, 125 C; slow and fast transistors with the opposite RC
        extremes; sf and fs) as corners, so every row, rout now and static and
        settle once built, holds there on the same limits in every CI run. The
-       static and settle benches and the extracted macro are not built yet
-       (pending row unbuilt:run:crossings).
+       static bench runs on the extracted macro at every crossing; the settle
+       bench is not built yet (pending row unbuilt:run:crossings).
    * - S3. The VBP and VBC bias loop may start only from leakage.
      - If the PMOS copy of IREF that feeds the VBC branch is an ordinary unit
        cell with its cascode on VBC, then once VBC has risen with VDD all the
@@ -255,8 +255,11 @@ R8 were found on the first landed layout.
        the macro is printed beside it.
      - The two fault entries driver_ptap_ring_deleted (lvs:idac6_drivers)
        and driver_ptap_ring_deleted_latchup (drc:idac6_drivers/LU.b), and a
-       test in which the own LU.b check fails on the patched copy. The
-       macro's own LU.b figure waits for the macro (unbuilt:cell:idac6).
+       test in which the own LU.b check fails on the patched copy. In the
+       macro the own LU.b measurement (santile/rules/latchup.py, as
+       `make rules` runs it, on the layout of ea31668) puts the worst N+
+       7.07 um from a substrate tie, the same distance as in idac6_drivers,
+       since the drivers' own ring is still the nearest tie.
    * - R12. An ideal IREF sink makes the IREF-first start-up order
        meaningless.
      - With VDD at 0 V an ideal 1 uA sink drives the IREF pin toward
