@@ -4,9 +4,10 @@
 .param vdd=1.2
 
 * CASE TIMING
-* Both ramps take 100 ns, short against the bias: VBP carries the gates of the 64 active units
-* (about 1 pF), which the 1 uA reference moves at about 1 V/us, so the figure is the macro's own
-* start-up and not the bench's ramp. The second ramp starts 1 us after the first ends.
+* Both ramps take 100 ns, short against the bias, so the figure is the macro's start-up and not the
+* bench's: VBP and VBC carry the gates of the 64 active units, about 1 pF, which the 1 uA reference
+* moves at about 1 V/us. The second ramp starts 1 us after the first ends, and the record runs 7 us
+* past it, so a start-up of up to 6 us is measured ahead of the post's 1 us hold.
 .param ramp=100n
 .param vdd_start=0 sink_start=1.1u held=0
 
@@ -16,10 +17,10 @@ Vss vss 0 0
 
 * REFERENCE SINK
 * The user's sink is a kit NMOS mirror fed by an ideal 1 uA, so the IREF pin can never be pulled
-* below VSS. At 4/8 um the output keeps 26 mV over its saturation voltage with 0.22 V across it
-* at ss and 125 C, where the IREF pin sits lowest. The kit device's current still rises with drain
-* voltage, so the sink draws 4 % less to 11 % more than 1 uA as the pin moves from 0.23 to 0.6 V
-* over the corners, and the post scales OUTP's current by the sink's before it checks it.
+* below VSS. At 4/8 um the output keeps 26 mV over its saturation voltage with 0.22 V across it at
+* ss and 125 C, where the IREF pin sits lowest. The kit device's current still rises with its drain
+* voltage, about 10 % from 0.22 to 0.6 V, so the post scales OUTP's current to 1 uA sunk before it
+* checks it against the code's.
 Iin 0 sin pulse(0 1u {sink_start} {ramp} {ramp} 1 2)
 Vsin sin sd 0
 XMsd sd sd vss vss sg13_lv_nmos w=4u l=8u ng=1 m=1
@@ -28,8 +29,9 @@ Vsk iref sk 0
 
 * VBC HELD AT VDD
 * In the held case the IREF pin, which is VBC, is tied to VDD while VDD rises and settles, and is
-* let go as the sink starts to ramp. VBP and VBC then start from VDD with every unit off, the state
-* a floating IREF pin drifts to, and only the sink's current can pull them down to their bias.
+* let go as the sink starts to ramp. VBP and VBC then start from VDD with every unit off, above
+* where the pin floats while the sink is late, and only the sink's current pulls them to their
+* bias. In the other cases the switch stays open and passes about 1 pA.
 Vhold hold 0 pulse({held} 0 {sink_start} 1n 1n 1 2)
 Shold vdd iref hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=100 roff=1e12
@@ -59,7 +61,7 @@ alterparam vdd_start=0
 alterparam sink_start=1.1u
 alterparam held=0
 reset
-tran 1n 6.2u 0 10n
+tran 1n 8.2u 0 10n
 let ioutp = i(vmp)
 let isink = i(vsk)
 let iin = i(vsin)
@@ -72,7 +74,7 @@ alterparam vdd_start=1.1u
 alterparam sink_start=0
 alterparam held=0
 reset
-tran 1n 6.2u 0 10n
+tran 1n 8.2u 0 10n
 let ioutp = i(vmp)
 let isink = i(vsk)
 let iin = i(vsin)
@@ -85,7 +87,7 @@ alterparam vdd_start=0
 alterparam sink_start=1.1u
 alterparam held=1
 reset
-tran 1n 6.2u 0 10n
+tran 1n 8.2u 0 10n
 let ioutp = i(vmp)
 let isink = i(vsk)
 let iin = i(vsin)
