@@ -1,4 +1,4 @@
-* IDAC6 start-up: OUTP current and pin voltages at code 63 as VDD and the reference sink ramp from zero
+* IDAC6 start-up: OUTP current and pin voltages at code 63 as VDD and the reference sink ramp up
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .param vdd=1.2
@@ -17,10 +17,10 @@ Vss vss 0 0
 
 * REFERENCE SINK
 * The user's sink is a kit NMOS mirror fed by an ideal 1 uA, so the IREF pin can never be pulled
-* below VSS. At 4/8 um the output keeps 26 mV over its saturation voltage with 0.22 V across it at
-* ss and 125 C, where the IREF pin sits lowest. The kit device's current still rises with its drain
-* voltage, about 10 % from 0.22 to 0.6 V, so the post scales OUTP's current to 1 uA sunk before it
-* checks it against the code's.
+* below VSS. At 4/8 um the output stays over its saturation voltage with 0.22 V across it at ss
+* and 125 C, where the IREF pin sits lowest; each case prints that margin. The kit device's current
+* still rises with its drain voltage, about 10 % from 0.22 to 0.6 V, so the post scales OUTP's
+* current to 1 uA sunk before it checks it against the code's.
 Iin 0 sin pulse(0 1u {sink_start} {ramp} {ramp} 1 2)
 Vsin sin sd 0
 XMsd sd sd vss vss sg13_lv_nmos w=4u l=8u ng=1 m=1

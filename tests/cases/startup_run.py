@@ -1,11 +1,5 @@
-"""Runs benches/startup.sp at the named corners of signoff/idac6.toml on a stand-in macro, the
-extracted array, bias, switches and drivers under the schematic's idac6 top, two corners at a
-time, then its post; a helper for the start-up note until the macro's layout is drawn. Run from
-the repository's root after `make layout netlist` and `signoff extract signoff/idac6.toml
-idac6_array idac6_bias idac6_switches idac6_drivers`:
-
-    python3 tests/cases/startup_run.py tt slow fast ss_cold ff_hot
-"""
+"""Runs benches/startup.sp and its post at the named corners on a stand-in macro, the extracted
+cells under the schematic's idac6 top, two corners at a time; not part of the sign-off."""
 
 import os
 import re
@@ -89,7 +83,8 @@ def run(corner, deck, post):
     figures = subprocess.run([sys.executable, str(post)], cwd=ROOT, capture_output=True, text=True,
                              env={**os.environ, "SIGNOFF_DIR": str(folder)})
     (folder / "post.log").write_text(figures.stdout + figures.stderr)
-    return corner["name"], simulation.returncode, seconds, figures.returncode, figures.stdout + figures.stderr
+    text = figures.stdout + figures.stderr
+    return corner["name"], simulation.returncode, seconds, figures.returncode, text
 
 
 def main(names):
