@@ -150,8 +150,8 @@ def test_a_pin_just_inside_and_just_below_vss(tmp_path, level, margin):
 def test_a_pin_above_vdd_sets_the_least_margin(tmp_path, worst):
     # IREF 0.31 V over VDD at 3 us in one case, 0.25 V over in the others
     cases = {}
-    for name, over in (("vdd_first", 0.25), ("sink_first", 0.25), ("vbc_high", 0.25)):
-        over = 0.31 if name == worst else over
+    for name in startup.CASES:
+        over = 0.31 if name == worst else 0.25
         cases[name] = case("sink" if name == "sink_first" else "vdd",
                            iref=[(2.9e-6, 0.4), (3.0e-6, VDD + over), (3.1e-6, 0.4)])
     values = startup.figures(write_all(tmp_path, **cases))
