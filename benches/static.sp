@@ -2,14 +2,21 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .param vdd=1.2
+.param dip=0.1
 
 * SUPPLIES AND REFERENCE
-Vdd vdd 0 {vdd}
+* Between whole codes the supply dips to {dip} and back in steps of an eighth of a code, and only
+* whole codes are read. A driver's latch flips at full supply only through a fresh operating
+* point, which costs ngspice about 300 iterations; at the bottom of the dip it flips without
+* hysteresis (seen at 27 C and 125 C), so every point follows from the one before.
+Bsupply supply 0 V = pwl(v(code) - floor(v(code)), 0,{vdd}, 0.5,{dip}, 1,{vdd})
+Vdd vdd supply 0
 Vss vss 0 0
 Iref iref vss 1u
 
 * CODE, DECODED TO D0 TO D5
-* The code source steps 0 to 63; each bit is the code's binary digit at the supply level.
+* The code source steps 0 to 63; each bit is the rounded code's binary digit at the supply level,
+* so the code changes at the bottom of each dip.
 Vcode code 0 0
 Bd0 d0 0 V = {vdd}*(floor(v(code) + 0.5) - 2*floor((floor(v(code) + 0.5))/2))
 Bd1 d1 0 V = {vdd}*(floor((floor(v(code) + 0.5))/2) - 2*floor((floor(v(code) + 0.5))/4))
@@ -27,9 +34,13 @@ Cp outp_load vss 1p
 Rn outn_load vss 5k
 Cn outn_load vss 1p
 
+* Each code is reached from a point 0.28 V below the supply; at the default reltol its currents
+* land up to 0.6 nA from a fresh operating point's, at 1e-4 within 0.01 nA.
+.options reltol=1e-4
+
 .control
 set num_threads=1
-dc Vcode 0 63 1
+dc Vcode 0 63 0.125
 let ioutp = i(vmp)
 let ioutn = i(vmn)
 let idd = -i(vdd)
