@@ -2,13 +2,14 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .param vdd=1.2
-.param dip=0.1
+.param dip=0.3
 
 * SUPPLIES AND REFERENCE
 * Between whole codes the supply dips to {dip} and back in steps of an eighth of a code, and only
 * whole codes are read. A driver's latch flips at full supply only through a fresh operating
 * point, which costs ngspice about 300 iterations; at the bottom of the dip it flips without
-* hysteresis (seen at 27 C and 125 C), so every point follows from the one before.
+* hysteresis, so every point follows from the one before. At -40 C a dip to 0.1 V found no
+* operating point at all, and one to 0.2 V still needed fresh ones.
 Bsupply supply 0 V = pwl(v(code) - floor(v(code)), 0,{vdd}, 0.5,{dip}, 1,{vdd})
 Vdd vdd supply 0
 Vss vss 0 0
@@ -34,9 +35,9 @@ Cp outp_load vss 1p
 Rn outn_load vss 5k
 Cn outn_load vss 1p
 
-* Each code is reached from a point 0.28 V below the supply; at the default reltol its currents
-* land up to 0.6 nA from a fresh operating point's, at 1e-4 within 0.01 nA.
-.options reltol=1e-4
+* Each code is reached from a point about 0.23 V below the supply. At a reltol of 1e-4 its
+* currents landed up to 0.07 nA from those of a sweep without dips at 27 C, at 1e-5 within 0.02 nA.
+.options reltol=1e-5
 
 .control
 set num_threads=1
