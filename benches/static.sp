@@ -36,7 +36,8 @@ Rn outn_load vss 5k
 Cn outn_load vss 1p
 
 * Each code is reached from a point about 0.23 V below the supply. At a reltol of 1e-4 its
-* currents landed up to 0.07 nA from those of a sweep without dips at 27 C, at 1e-5 within 0.02 nA.
+* currents landed up to 0.07 nA from those of a sweep without dips at 27 C, and at 1e-5
+* within 0.02 nA.
 .options reltol=1e-5
 
 .control
