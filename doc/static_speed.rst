@@ -55,9 +55,9 @@ Attempts
 --------
 
 Each attempt below is a variant of the deck at 8828be2 unless it names another commit (the
-commit after a84d456 rewraps a comment of the deck and nothing else). The
-difference is the largest over the five figures (dnl_max_lsb, inl_max_lsb, full_scale_ua,
-idd_max_ua, sum_departure_lsb) against the deck at 8828be2 at the same corner, in LSB or uA.
+commit after a84d456 rewraps a comment of the deck and nothing else). The difference is the
+largest over the five figures (dnl_max_lsb, inl_max_lsb, full_scale_ua, idd_max_ua,
+sum_departure_lsb) against the deck at 8828be2 at the same corner, in LSB or uA.
 The dip attempts before b2900a0 also had ``.options noopiter gminfactor=2``.
 
 .. list-table::
