@@ -16,8 +16,8 @@ Where the time went
 -------------------
 
 At tt the sweep at 8828be2 took 24462 Newton iterations for 64 points. Matrix load took
-55.6 s of the 61.0 s of analysis (ngspice ``rusage all``), so the time is the PSP evaluations
-and nothing else; an iteration cost 2.3 to 4.0 ms, depending on the corner. 57 of the 64
+55.6 s of the 61.0 s of analysis (ngspice ``rusage all``), so the time is almost all device
+evaluation; an iteration cost 2.3 to 4.0 ms, depending on the corner. 57 of the 64
 points fell back to a fresh operating point by dynamic gmin stepping, which costs about 300
 iterations, where a point that follows from the one before costs about 10.
 
