@@ -329,6 +329,11 @@ Limits
   there for all 64 codes, in 3.4 s with no fresh point. The dip sweep leaves it somewhere
   during the sweep, so its figures differ, in 13.0 s. Neither sweep gives figures of the
   macro at that corner. The same operating point at 27 C or with res typ puts IREF at 0.6 V.
+  That header was written by hand for this study. The dip sweep under ``signoff sim
+  signoff/idac6.toml static --corner fast`` at 941cfa8, with the sign-off's own model lines on
+  the extracted macro, found a sound first point (0.4 nA out of OUTP at code 0, 1.0005 uA at
+  code 1, full scale 64.0035 uA) in 18 s. The ideal 1 uA source on the IREF pin still leaves
+  the first operating point to the solver, which a run at a new corner should be checked for.
 - The dip sweep has 505 points of about 10 iterations each, so it took 4300 to 6500
   iterations at every corner measured. Where the sweep at 8828be2 needs few fresh points it
   gains less, 2.5 times at slow.

@@ -19,6 +19,7 @@ What is built so far:
 | idac6_bias | the IDAC6 bias: an rppd serpentine (0.5 um wide, 16 legs of 18.2 um) from VBP to the IREF pin, whose voltage is VBC, in a ptap ring |
 | idac6_switches | the six PMOS switch pairs of IDAC6, bit k being 2^k unit switches (4/0.13 um) a side, in an ntap ring inside a ptap ring |
 | idac6_drivers | the six IDAC6 switch drivers, D<k> to GP<k> and GN<k> through cross-coupled NORs whose gates cross near VSS, NMOS in a ptap ring and PMOS in an NWell with an ntap ring |
+| idac6 | the IDAC6 macro: the array over the switch pairs and the drivers, the bias beside them, VDD, VSS and D0 to D5 on the lower edge and IREF, OUTP and OUTN on the right (186.35 by 75.74 um) |
 
 The guard ring primitive is signed off around the devices of these cells. The lone ring cells
 guard_ring_ptap and guard_ring_ntap are still built, and `make rings` checks them with the
@@ -39,9 +40,12 @@ benches/bias.sp measures those margins with the macro's own bias on the extracte
 doc/bias_switches.rst is the datasheet of the bias and the switch pairs. doc/drivers.rst gives the
 drivers, the targets of their rows and the figures of the driver bench (benches/drivers.sp,
 typed out by benches/drivers_deck.py and read by benches/drivers_post.py). xschem/idac6.sch is
-the macro's schematic from its cells' symbols; the macro has no layout yet, so the static bench
-(benches/static.sp, read by benches/static_post.py) is written and tested on a stand-in but not
-yet run by the sign-off. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
+the macro's schematic from its cells' symbols, and santile/idac6/macro.py draws its layout.
+doc/idac6.rst is the macro's datasheet. The static bench (benches/static.sp, read by
+benches/static_post.py) sweeps every code in one DC sweep whose supply dips between codes, which
+doc/static_speed.rst explains, and the start-up bench (benches/startup.sp, read by
+benches/startup_post.py, described in doc/startup.rst) ramps VDD and a kit-mirror reference sink
+from zero in both orders. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
 the latch-up and wide-metal spacing rules; `make rules` runs them on every built cell before the
 sign-off, and doc/primitives.rst gives each cell's figures. doc/design_review.rst lists the findings of the
 plan's reviews with what covers each. The parts of the specification that are not built or not
