@@ -2,22 +2,14 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .param vdd=1.2
-.param dip=0.3
 
 * SUPPLIES AND REFERENCE
-* Between whole codes the supply dips to {dip} and back in steps of an eighth of a code, and only
-* whole codes are read. A driver's latch flips at full supply only through a fresh operating
-* point, which costs ngspice about 300 iterations; at the bottom of the dip it flips without
-* hysteresis, so every point follows from the one before. At -40 C a dip to 0.1 V found no
-* operating point at all, and one to 0.2 V still needed fresh ones.
-Bsupply supply 0 V = pwl(v(code) - floor(v(code)), 0,{vdd}, 0.5,{dip}, 1,{vdd})
-Vdd vdd supply 0
+Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref iref vss 1u
 
 * CODE, DECODED TO D0 TO D5
-* The code source steps 0 to 63; each bit is the rounded code's binary digit at the supply level,
-* so the code changes at the bottom of each dip.
+* The code source steps 0 to 63; each bit is the code's binary digit at the supply level.
 Vcode code 0 0
 Bd0 d0 0 V = {vdd}*(floor(v(code) + 0.5) - 2*floor((floor(v(code) + 0.5))/2))
 Bd1 d1 0 V = {vdd}*(floor((floor(v(code) + 0.5))/2) - 2*floor((floor(v(code) + 0.5))/4))
@@ -35,14 +27,9 @@ Cp outp_load vss 1p
 Rn outn_load vss 5k
 Cn outn_load vss 1p
 
-* Each code is reached from a point about 0.23 V below the supply. At a reltol of 1e-4 its
-* currents landed up to 0.07 nA from those of a sweep without dips at 27 C, and at 1e-5
-* within 0.02 nA.
-.options reltol=1e-5
-
 .control
 set num_threads=1
-dc Vcode 0 63 0.125
+dc Vcode 0 63 1
 let ioutp = i(vmp)
 let ioutn = i(vmn)
 let idd = -i(vdd)

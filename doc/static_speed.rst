@@ -340,3 +340,25 @@ Limits
 - The dip and the step rest on how far the latches fold at the corners measured here (tt,
   slow, ss_cold, mm1). A corner where Newton still loses a latch in the dip falls back to a
   fresh operating point, which costs time but not accuracy.
+
+Outcome in the sign-off
+-----------------------
+
+The dip sweep did not hold in the sign-off. In ``bash .ci/run`` on a clean clone of 14c7395,
+mismatch sample 7 at tt stopped at code 31.5, the bottom of the dip where all six bits flip:
+gmin stepping, source stepping and the transient operating point all failed there ("trouble
+with node supply"), so the dnl_mc and inl_mc rows had one run without a value. At the bottom of
+the dip the macro cannot carry the ideal 1 uA that the bench sinks from IREF, so the solver
+drives IREF far below VSS (the rppd model warns that its terminal voltages pass vmax), and
+whether a solution is found there depends on the sample. Two repairs were tried on that sample
+(the run folder copied from that CI run, ngspice by hand at 14c7395) and both stopped earlier:
+a sink whose current falls to zero as IREF nears VSS (stopped at code 0.5), and a sink that
+follows the cube of the dip (stopped at code 7.5). Dips to 0.5 V and 0.7 V with the ideal sink
+also failed on that sample.
+
+The bench therefore went back to the plain sweep of 8828be2 (one point a code, default
+options), whose fresh operating points are found at full supply, where the bias carries its
+current. It gave figures at all nine corners under ``signoff sim signoff/idac6.toml static
+--samples 0`` at 14c7395 with the plain deck (84 s for the nine runs side by side), and at tt
+over all 40 samples in the earlier ``signoff sim`` run on the macro (b4c5b40). The cost is the
+run time measured above, 30 to 62 s a sweep.

@@ -13,14 +13,13 @@ COLUMNS = ("code", "ioutp", "ioutn", "idd")
 
 
 # READING
-def code_rows(values):
-    """Indices of the rows at whole codes; the rows between are the bench's supply dips."""
-    return np.flatnonzero(np.abs(values - np.round(values)) <= WHOLE)
-
-
 def codes(values, path):
-    """The sweep's whole codes as integers, exactly 0 to 63 in order."""
-    whole = np.round(values).astype(int)
+    """The sweep's codes as integers, exactly 0 to 63 in order."""
+    whole = np.round(values)
+    off = np.flatnonzero(np.abs(values - whole) > WHOLE)
+    if off.size:
+        raise SimulationError(f"{path}: code {values[off[0]]:g} is not a whole number")
+    whole = whole.astype(int)
     outside = whole[(whole < 0) | (whole >= CODES)]
     if outside.size:
         raise SimulationError(f"{path}: code {outside[0]} lies outside 0 to {CODES - 1}")
@@ -40,11 +39,8 @@ def codes(values, path):
 
 
 def read_sweep(path):
-    """The sweep's columns at whole codes only."""
     table = wrdata.read_table(path, "static sweep")
     wrdata.require(table, path, COLUMNS)
-    rows = code_rows(table["code"])
-    table = {name: column[rows] for name, column in table.items()}
     codes(table["code"], path)
     return table
 

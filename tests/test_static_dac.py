@@ -95,45 +95,6 @@ def test_sum_departure_takes_the_worst_code(tmp_path):
     assert values["sum_departure_lsb"] == pytest.approx(0.3, abs=1e-6)
 
 
-# SUPPLY DIPS
-def dipped(path, idd_in_dip=500.0):
-    """The sweep of write(), with the bench's seven dip points after every code but the last."""
-    lines = path.read_text().splitlines()
-    rows = [lines[0]]
-    for code, line in enumerate(lines[1:]):
-        rows.append(line)
-        if code < 63:
-            for eighth in range(1, 8):
-                step = code + eighth / 8
-                rows.append(" ".join(f"{value:.8e}" for value in
-                                     (step, step, 300 * UA, -200 * UA, idd_in_dip * UA)))
-    path.write_text("\n".join(rows) + "\n")
-    return path
-
-
-@pytest.mark.parametrize("idd_in_dip", [-500.0, 500.0])
-def test_dip_points_are_not_read(tmp_path, idd_in_dip):
-    plain = figures(tmp_path, outp=shifted(30, 0.49))
-    path = dipped(write(tmp_path / "dipped.txt", outp=shifted(30, 0.49)), idd_in_dip)
-    assert static_dac.figures(path) == plain
-    assert plain["idd_max_ua"] == pytest.approx(65, abs=1e-6)
-
-
-def test_a_code_missing_between_dips_is_an_error(tmp_path):
-    path = dipped(write(tmp_path / "static.txt"))
-    lines = path.read_text().splitlines()
-    del lines[1 + 17 * 8]
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(SimulationError, match="code 17 is missing"):
-        static_dac.figures(path)
-
-
-def test_a_garbled_dip_point_is_an_error(tmp_path):
-    path = edit(dipped(write(tmp_path / "static.txt")), 17 * 8 + 3, set_field(4, "1.0e-4x"))
-    with pytest.raises(SimulationError, match="idd is '1.0e-4x', not a number"):
-        static_dac.figures(path)
-
-
 # ERRORS
 def edit(path, code, change):
     lines = path.read_text().splitlines()
@@ -159,7 +120,7 @@ def test_a_reversed_dac_is_an_error(tmp_path):
     (np.delete(CODE, 17), "code 17 is missing"),
     (np.where(CODE == 18, 17, CODE), "code 17 stands 2 times"),
     (np.where(CODE == 20, 21, np.where(CODE == 21, 20, CODE)), "code 21 stands where code 20"),
-    (np.where(CODE == 5, 5.01, CODE), "code 5 is missing"),
+    (np.where(CODE == 5, 5.01, CODE), "code 5.01 is not a whole number"),
     (np.where(CODE == 63, 64, CODE), "code 64 lies outside")])
 def test_a_wrong_code_is_an_error(tmp_path, code, message):
     path = write(tmp_path / "static.txt", outp=np.resize(CODE * 1.0, len(code)), code=code)

@@ -42,8 +42,8 @@ drivers, the targets of their rows and the figures of the driver bench (benches/
 typed out by benches/drivers_deck.py and read by benches/drivers_post.py). xschem/idac6.sch is
 the macro's schematic from its cells' symbols, and santile/idac6/macro.py draws its layout.
 doc/idac6.rst is the macro's datasheet. The static bench (benches/static.sp, read by
-benches/static_post.py) sweeps every code in one DC sweep whose supply dips between codes, which
-doc/static_speed.rst explains, and the start-up bench (benches/startup.sp, read by
+benches/static_post.py) sweeps every code in one DC sweep; doc/static_speed.rst records a faster
+sweep that was tried and dropped. The start-up bench (benches/startup.sp, read by
 benches/startup_post.py, described in doc/startup.rst) ramps VDD and a kit-mirror reference sink
 from zero in both orders. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
 the latch-up and wide-metal spacing rules; `make rules` runs them on every built cell before the
