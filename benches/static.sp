@@ -8,6 +8,15 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref iref vss 1u
 
+* IREF CLAMPS
+* Bench diodes hold the IREF pin between VSS and VDD, as a pad's protection diodes would. Without
+* them the ideal sink can lead the DC solver below VSS and on to a solution in which the rppd
+* model has left its range (IREF at 1.8e13 V and 0.23 A into VDD from code 25 on, in mismatch
+* sample 25 at tt). They leak under 1e-13 A over the pin's range of 0.2 to 0.6 V.
+Dlow vss iref clamp
+Dhigh iref vdd clamp
+.model clamp d is=1e-18
+
 * CODE, DECODED TO D0 TO D5
 * The code source steps 0 to 63; each bit is the code's binary digit at the supply level.
 Vcode code 0 0

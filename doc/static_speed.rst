@@ -362,3 +362,12 @@ current. It gave figures at all nine corners under ``signoff sim signoff/idac6.t
 --samples 0`` at 14c7395 with the plain deck (84 s for the nine runs side by side), and at tt
 over all 40 samples in the earlier ``signoff sim`` run on the macro (b4c5b40). The cost is the
 run time measured above, 30 to 62 s a sweep.
+
+The plain sweep has the same weakness in a milder form. In ``bash .ci/run`` on a clean clone of
+ba3f1be, mismatch sample 25 at tt left the solution at code 25 for one with IREF at 1.8e13 V,
+VBP at VDD and 0.23 A into VDD, and stayed there to code 63 (DNL 55.5 LSB). Rerun by hand in a
+copy of that run folder, the same sample swept cleanly once a bench diode held IREF above VSS.
+The deck now has two bench diodes that hold IREF between VSS and VDD, as a pad's protection
+diodes would, and leak under 1e-13 A over the pin's range. With them, ``signoff sim
+signoff/idac6.toml static`` (nine corners and 40 samples at tt, at the commit that added them)
+gave a value in every run.

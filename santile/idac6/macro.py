@@ -131,7 +131,7 @@ def middle(box):
     return ((box.left + box.right) // 2, (box.bottom + box.top) // 2)
 
 
-def span_box(track, span, across=True):
+def span_box(track, span):
     """A Metal2 track drawn along x from span[0] to span[1]."""
     return Box(span[0], track.bottom, span[1], track.top)
 
