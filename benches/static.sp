@@ -36,6 +36,12 @@ Cp outp_load vss 1p
 Rn outn_load vss 5k
 Cn outn_load vss 1p
 
+* Most codes flip a driver's latch, which Newton cannot follow from the code before, so ngspice
+* finds those points afresh by gmin stepping. These options skip the Newton attempt that fails
+* there and take gmin down in larger steps: the tt sweep and mismatch sample 25 took 40 and 37 s
+* instead of about 60 s, with figures within 2e-6 LSB and 2e-6 uA of the default options'.
+.options noopiter gminfactor=3
+
 .control
 set num_threads=1
 dc Vcode 0 63 1
