@@ -10,7 +10,7 @@ from santile import sfdr  # noqa: E402
 
 BITS = range(6)
 EDGE = 100e-12          # s, D rise and fall
-TSTEP = 1e-9            # s, ngspice's print step
+TSTEP = 5e-9            # s, ngspice's print step
 WIDTH = 100             # characters a deck line may take
 
 

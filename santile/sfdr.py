@@ -11,6 +11,7 @@ from santile.spice import SimulationError
 CODES = 64
 COLUMNS = ("time", "outp", "idd")
 FLOOR = 1e-6            # least fundamental, of the waveform's largest value
+DRIFT = 0.1e-3          # V; most that OUTP may end the record above or below its start
 
 
 @dataclass(frozen=True)
@@ -19,10 +20,10 @@ class Record:
     samples: int = 256
     rate: float = 20e6          # Hz
     cycles: int = 13            # sine cycles in the record, odd
-    lead: int = 1               # samples simulated ahead of the record
+    lead: int = 20              # samples simulated ahead of the record
     step: float = 10e-12        # uniform resampling step
     band: float = 10e6          # Hz, upper end of the analysed band
-    gap: float = 1e-9           # longest simulator step allowed inside the record
+    gap: float = 5e-9           # longest simulator step allowed inside the record
 
     @property
     def period(self):
@@ -176,8 +177,14 @@ def figures(path, record=RECORD):
         if not level > 0:
             raise SimulationError(f"{path}: OUTP holds exactly nothing at harmonic {order}")
         values[f"hd{order}_dbc"] = 20 * math.log10(level / fundamental)
+    # Repeated, a drift across the record is a sawtooth that puts drift / (pi k) in bin k, so
+    # 0.1 mV stays under -74 dBc of a full-scale fundamental in every bin.
     ends = np.interp([record.start, record.stop], time, outp)
-    values["drift_mv"] = float(ends[1] - ends[0]) * 1e3
+    drift = float(ends[1] - ends[0])
+    if abs(drift) > DRIFT:
+        raise SimulationError(f"{path}: OUTP ends the record {drift * 1e3:+.3f} mV from where it "
+                              f"starts, past {DRIFT * 1e3:g} mV, so the start has not settled")
+    values["drift_mv"] = drift * 1e3
     values["sine_supply_ua"] = mean(time, table["idd"], record) * 1e6
     values["idd_start_ua"] = float(table["idd"][0]) * 1e6
     return values

@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -200,11 +201,35 @@ def test_the_supply_current_is_the_record_average(tmp_path):
     assert values["idd_start_ua"] == pytest.approx(63.9, abs=1e-9)
 
 
-def test_the_drift_is_the_record_end_less_its_start(tmp_path):
+def drifting(tmp_path, drift):
+    """A table whose OUTP rises by drift (V) across the record, and holds before and after it."""
     time = times()
-    outp = sine(time, [(5, -50)]) + 2e-3 * np.clip((time - RECORD.start) / RECORD.length, 0, 1)
-    values = sfdr.figures(write(tmp_path / "sine.txt", time, outp))
-    assert values["drift_mv"] == pytest.approx(2, abs=1e-3)
+    ramp = np.clip((time - RECORD.start) / RECORD.length, 0, 1)
+    return write(tmp_path / "sine.txt", time, sine(time, [(5, -50)]) + drift * ramp)
+
+
+@pytest.mark.parametrize("drift", [0.099e-3, -0.099e-3])
+def test_a_drift_just_inside_the_allowed_is_the_record_end_less_its_start(tmp_path, drift):
+    # linear interpolation of the sine at the record's two ends errs by under 1 uV
+    values = sfdr.figures(drifting(tmp_path, drift))
+    assert values["drift_mv"] == pytest.approx(drift * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("drift, printed", [(0.101e-3, "+0.101"), (-0.101e-3, "-0.101")])
+def test_a_drift_just_past_the_allowed_is_an_error(tmp_path, drift, printed):
+    with pytest.raises(SimulationError, match=f"OUTP ends the record {re.escape(printed)} mV from "
+                                              f"where it starts, past 0.1 mV"):
+        sfdr.figures(drifting(tmp_path, drift))
+
+
+def test_a_drift_puts_its_sawtooth_in_the_first_bin(tmp_path):
+    # 0.099 mV across the record, alone against the fundamental: 0.099 / pi mV in bin 1
+    time = times()
+    ramp = np.clip((time - RECORD.start) / RECORD.length, 0, 1)
+    outp = sine(time) + 0.099e-3 * ramp
+    figure, spur, _ = sfdr.sfdr(time, outp)
+    assert spur == 1
+    assert figure == pytest.approx(20 * math.log10(AMPLITUDE * math.pi / 0.099e-3), abs=0.01)
 
 
 # ERRORS
@@ -214,7 +239,8 @@ def test_a_record_ending_at_and_just_short_of_its_end(tmp_path, shortfall, passe
     if passes:
         assert sfdr.figures(path)["sfdr_dbc"] == pytest.approx(50, abs=0.01)
     else:
-        with pytest.raises(SimulationError, match="runs from 0.000 to 12849.999 ns, short of"):
+        end = f"{(RECORD.stop - shortfall) * 1e9:.3f}"
+        with pytest.raises(SimulationError, match=f"runs from 0.000 to {end} ns, short of"):
             sfdr.figures(path)
 
 
@@ -222,12 +248,14 @@ def test_a_record_that_starts_late_is_an_error(tmp_path):
     time = times()
     time = time[time > RECORD.start + 1e-9]
     path = write(tmp_path / "sine.txt", time, sine(time, [(5, -50)]))
-    with pytest.raises(SimulationError, match="runs from 51.* short of the record from 50.000"):
+    with pytest.raises(SimulationError, match=f"short of the record from "
+                                              f"{RECORD.start * 1e9:.3f}"):
         sfdr.figures(path)
 
 
-@pytest.mark.parametrize("gap, passes", [(0.999e-9, True), (1.001e-9, False)])
+@pytest.mark.parametrize("gap, passes", [(0.9998, True), (1.0002, False)])
 def test_a_simulator_step_just_inside_and_just_past_the_allowed(tmp_path, gap, passes):
+    gap *= RECORD.gap
     time = times()
     hole = (time > 6e-6) & (time < 6e-6 + gap)
     time = np.unique(np.concatenate((time[~hole], [6e-6, 6e-6 + gap])))
@@ -235,7 +263,7 @@ def test_a_simulator_step_just_inside_and_just_past_the_allowed(tmp_path, gap, p
     if passes:
         assert sfdr.figures(path)["sfdr_dbc"] == pytest.approx(50, abs=0.01)
     else:
-        with pytest.raises(SimulationError, match="a step of 1.001 ns at 6000.000 ns"):
+        with pytest.raises(SimulationError, match=f"a step of {gap * 1e9:.3f} ns at 6000.000 ns"):
             sfdr.figures(path)
 
 
