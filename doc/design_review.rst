@@ -127,8 +127,11 @@ R8 were found on the first landed layout.
        table, and one whole run is timed on two cores before a bench lands.
      - The locked specification already names tt as the only corner of the
        sfdr row. The README records a whole CI run timed on two cores for the
-       benches built so far. The static and sine benches and the halved-MSB
-       fault are not built yet and come with the DAC top.
+       benches built so far. The static bench and the halved-MSB fault came
+       with the DAC top. The sine bench runs at tt only, 1 min 39 s for one
+       run (``signoff sim signoff/idac6.toml sine --corner tt`` at b98de3e);
+       its steps follow S1, not the 1 ns of the fix. A whole CI run with it
+       is not timed yet.
    * - S1. The sine bench as planned cannot see glitches or skew between the
        bit drivers.
      - The plan samples the output only at code ends. If bit 5 switches 2 ns
@@ -141,7 +144,10 @@ R8 were found on the first landed layout.
        resampled uniformly at a step short enough to resolve glitches, not
        from code-end samples. The six drivers must be matched in delay, and
        the settle bench is to report driver skew.
-     - Not built yet (pending row unbuilt:bench:sine).
+     - The sine bench resamples the whole OUTP waveform at 10 ps and takes
+       the SFDR over 0 to 10 MHz (doc/sine.rst): 49.165 dBc at tt, against
+       49.07 dBc for an ideal staircase of the same codes
+       (``signoff sim signoff/idac6.toml sine --corner tt`` at b98de3e).
    * - S2. The worst supply and temperature crossings are run only with the
        rout bench.
      - ss, 1.08 V, -40 C and ff, 1.08 V, 125 C are not corners of the table.
@@ -279,8 +285,10 @@ R8 were found on the first landed layout.
      - Each driver's last stages are scaled with its own bit's switch, and
        the sine bench prints the average supply current beside idd_max_ua.
      - Every stage of bit k is 2^k unit stages wide plus its own wiring
-       (doc/drivers.rst); nothing is padded. The sine bench is not built yet
-       (unbuilt:bench:sine).
+       (doc/drivers.rst); nothing is padded. The sine bench prints
+       sine_supply_ua, 69.2 uA at tt against 64.0 uA at the operating point
+       of one code and an idd_max_ua of 63.99 uA, so switching costs about
+       5.2 uA (the same run as S1); the sine_supply row holds it to 80 uA.
 
 Findings R1 to R6 came from the review of the plan before any design work,
 in which each case was run briefly on the kit's models. S1 to S3 came from a

@@ -45,7 +45,10 @@ doc/idac6.rst is the macro's datasheet. The static bench (benches/static.sp, rea
 benches/static_post.py) sweeps every code in one DC sweep; doc/static_speed.rst records a faster
 sweep that was tried and dropped. The start-up bench (benches/startup.sp, read by
 benches/startup_post.py, described in doc/startup.rst) ramps VDD and a kit-mirror reference sink
-from zero in both orders. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
+from zero in both orders. The sine bench (benches/sine.sp, typed out by benches/sine_deck.py and
+read by benches/sine_post.py, described in doc/sine.rst) plays 256 codes of a full-scale sine at
+20 MS/s and prints, at tt, the SFDR of the whole output waveform over 0 to 10 MHz and the average
+supply current. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
 the latch-up and wide-metal spacing rules; `make rules` runs them on every built cell before the
 sign-off, and doc/primitives.rst gives each cell's figures. doc/design_review.rst lists the findings of the
 plan's reviews with what covers each. The parts of the specification that are not built or not
