@@ -17,6 +17,9 @@ Dhigh iref vdd clamp
 * CODES
 * 256 codes of 13 sine cycles at 20 MS/s, after 20 lead-in samples of the record's
 * last codes. Every change of a bit ramps over 100 ps from the start of its sample.
+* Every edge disturbs VBP and VBC, which settle over a few 0.25 us time constants to a
+* periodic state unlike a held code's operating point. The lead-in gives them that
+* time, and its last edge is the record's wrap from its last code to its first.
 Vd0 d0 0 pwl (0n 0 150n 0 150.1n {vdd} 300n {vdd} 300.1n 0 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0
 + 650n 0 650.1n {vdd} 700n {vdd} 700.1n 0 800n 0 800.1n {vdd} 850n {vdd} 850.1n 0 900n 0 900.1n
 + {vdd} 950n {vdd} 950.1n 0 1050n 0 1050.1n {vdd} 1100n {vdd} 1100.1n 0 1150n 0 1150.1n {vdd} 1200n
@@ -182,6 +185,7 @@ Cn outn vss 1p
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd)
+* steps of at most 5 ns, which the post checks. Near the edges ngspice takes 10 to 60 ps.
 tran 5n 13800.01n 0 5n
 let idd = -i(vdd)
 set wr_singlescale

@@ -46,7 +46,8 @@ def wrap(head, fields):
 def deck(record=sfdr.RECORD):
     sequence = sfdr.lead_codes(record) + sfdr.codes(record)
     stop = record.stop + record.step
-    lines = ["* IDAC6 sine: SFDR and supply current over 256 codes of a full-scale sine at 20 MS/s",
+    lines = [f"* IDAC6 sine: SFDR and supply current over {record.samples} codes of a full-scale sine "
+             f"at {record.rate / 1e6:g} MS/s",
              "* Typed out by benches/sine_deck.py.",
              ".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".param vdd=1.2", "",
              "* SUPPLIES AND REFERENCE",
@@ -59,7 +60,10 @@ def deck(record=sfdr.RECORD):
              f"{record.rate / 1e6:g} MS/s, after {record.lead} lead-in "
              f"sample{'s' if record.lead != 1 else ''} of the record's",
              f"* last codes. Every change of a bit ramps over {EDGE * 1e12:g} ps from the start of "
-             f"its sample."]
+             f"its sample.",
+             "* Every edge disturbs VBP and VBC, which settle over a few 0.25 us time constants to a",
+             "* periodic state unlike a held code's operating point. The lead-in gives them that",
+             "* time, and its last edge is the record's wrap from its last code to its first."]
     for bit in BITS:
         fields = []
         for time, level in pwl(bit, sequence, record):
@@ -70,6 +74,8 @@ def deck(record=sfdr.RECORD):
               "xdac vdd vss iref d0 d1 d2 d3 d4 d5 outp outn idac6",
               "Rp outp vss 5k", "Cp outp vss 1p", "Rn outn vss 5k", "Cn outn vss 1p", "",
               ".control", "set num_threads=1", "save v(outp) v(outn) i(vdd)",
+              f"* steps of at most {record.gap * 1e9:g} ns, which the post checks. Near the edges "
+              f"ngspice takes 10 to 60 ps.",
               f"tran {seconds(TSTEP)} {seconds(stop)} 0 {seconds(record.gap)}",
               "let idd = -i(vdd)", "set wr_singlescale", "set wr_vecnames",
               "wrdata sine.txt v(outp) v(outn) idd", ".endc", ".end"]
