@@ -101,7 +101,8 @@ so 0.1 mV stays under -74 dBc of the fundamental in every bin.
 Figures
 -------
 
-From ``signoff sim signoff/idac6.toml sine --corner tt`` at b98de3e, on the extracted macro.
+From ``signoff sim signoff/idac6.toml sine --corner tt`` at b98de3e, on the extracted macro. The
+same command at 1401560, whose deck differs only in its comments, printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +195,8 @@ Run time and settings
 ---------------------
 
 The signoff sim run above took 1 min 39 s in all, 95 s of it in ngspice and 0.4 s in the post,
-on one core while other runs shared the machine. The record has 7,937 rows.
+on one core while other runs shared the machine, and the one at 1401560 took 1 min 25 s. The
+table has 7,937 rows.
 
 The settings were chosen from local runs of the deck (with the sign-off's model lines for tt
 and the extracted macro, one core each, other runs sharing the machine). Runs C1 to C4 used the
