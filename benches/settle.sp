@@ -34,8 +34,8 @@ Vd5 d5 0 pwl(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
 
 * TIME STEP
 * At the default trtol of 7 ngspice crosses the gate edges in steps that move the MSB's gate
-* crossing by 8 mV; at 1 every figure lies within 0.04 ns and 1.2 mV of a run in 10 ps steps, and
-* the run takes no longer.
+* crossing by up to 8 mV. At 1 every figure lies within 0.05 ns and 2 mV of runs in 10 ps and 2 ps
+* steps, and the run takes no longer.
 .option trtol=1
 
 * MACRO AND LOADS

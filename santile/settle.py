@@ -94,7 +94,7 @@ def code_range(code):
 def edge_figures(table, name, start, stop, before):
     """Figures of one edge from its D edge at start to stop, OUTP having been at before: the
     settling in ns, the MSB's gate crossing and OUTP's largest departure in mV, the glitch in fC
-    and OUTP's final value in mV."""
+    and OUTP's final value in mV; and that final value in V."""
     where = f"the {name} edge"
     time, outp = table["time"], table["outp"]
     if stop - start <= HOLD:
@@ -130,7 +130,7 @@ def edge_figures(table, name, start, stop, before):
             "cross_mv": float(cross) * 1e3,
             "peak_mv": float(peak) * 1e3,
             "glitch_fc": glitch * 1e15,
-            "outp_mv": float(final) * 1e3}
+            "outp_mv": float(final) * 1e3}, final
 
 
 # FIGURES
@@ -152,12 +152,13 @@ def figures(path):
                               f"{low * 1e3:.2f} to {high * 1e3:.2f} mV, the full-scale range at "
                               f"code {START}")
 
-    found = {"up": edge_figures(table, "up", up, down - GUARD, start)}
-    found["down"] = edge_figures(table, "down", down, time[-1], found["up"]["outp_mv"] / 1e3)
-    back = found["down"]["outp_mv"] / 1e3 - start
+    found = {}
+    found["up"], top = edge_figures(table, "up", up, down - GUARD, start)
+    found["down"], end = edge_figures(table, "down", down, time[-1], top)
+    back = end - start
     if abs(back) > DRIFT:
         raise SimulationError(f"OUTP ends {back * 1e3:.3f} mV away from where it started, at the "
-                              f"same code 31")
+                              f"same code {START}")
 
     values = {}
     for name, figure in found.items():
@@ -167,5 +168,5 @@ def figures(path):
     values["settle_ns"] = float(found[EDGES[worse]]["settle_ns"])
     values["settle_edge"] = worse + 1
     values["cross_mv"] = float(max(figure["cross_mv"] for figure in found.values()))
-    values["step_lsb"] = float((found["up"]["outp_mv"] / 1e3 - start) / LSB)
+    values["step_lsb"] = float((top - start) / LSB)
     return values

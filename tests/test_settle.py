@@ -256,6 +256,15 @@ def test_a_record_short_of_the_hold_is_an_error(tmp_path):
         figures(tmp_path, output=outp(fall=2e-9), end=DOWN + 10e-9)
 
 
+def test_a_record_that_starts_at_the_first_edge_is_an_error(tmp_path):
+    path = write(tmp_path / "settle.txt")
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) > 1.25e-9]
+    path.write_text("\n".join([lines[0], *kept]) + "\n")
+    with pytest.raises(SimulationError, match="the record starts 0.75 ns before the first D edge"):
+        settle.figures(path)
+
+
 def test_a_missing_gate_crossing_is_an_error(tmp_path):
     columns = waves()
     columns["v(xdac.gn5)"] = [(0, 0)]
