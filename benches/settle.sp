@@ -35,7 +35,7 @@ Vd5 d5 0 pwl(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
 * TIME STEP
 * At the default trtol of 7 ngspice crosses the gate edges in steps that move the MSB's gate
 * crossing by up to 8 mV. At 1 every figure lies within 0.05 ns and 2 mV of runs in 10 ps and 2 ps
-* steps, and the run takes no longer.
+* steps, for about a tenth more run time.
 .option trtol=1
 
 * MACRO AND LOADS

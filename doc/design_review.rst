@@ -56,8 +56,8 @@ R8 were found on the first landed layout.
        saturation voltage at slow; its table gives X and every margin of the
        chosen cell (a 4 um by 0.13 um unit switch, X at most 571 mV).
        benches/rout.sp sets X in the deck with the same switch at the three
-       corners and the six crossings of signoff/idac6.toml. The static and
-       settle benches at the crossings are not built yet.
+       corners and the six crossings of signoff/idac6.toml, and the static
+       and settle benches run on the extracted macro there too.
    * - R3. The guard-ring fault and LU.a.
      - If the ntap ring is the only well tie of a square 10 by 10 array of
        4.6 um sites, the centre P+ lies 23 um from it and the healthy array
@@ -112,8 +112,11 @@ R8 were found on the first landed layout.
      - The true and complement paths are matched in delay and the last stages
        pull down harder than they pull up, so the gate signals cross below
        VDD/2. The crossing is checked on both edges.
-     - Not built yet. The settle bench, which is to print the crossing
-       voltage of each edge, comes with the switches and drivers.
+     - The drivers end in cross-coupled NORs whose gates cross near VSS. The
+       settle bench runs the mid-scale carry both ways on the extracted macro
+       and prints the MSB's gate crossing on each edge: 11 to 50 mV over the
+       corners of signoff/idac6.toml, with OUTP settled in at most 8.24 ns
+       and glitch charges of -5.22 to 2.83 fC (IDAC6 settling, Results).
    * - R6. The stretch SFDR row ran at three corners, and CI time had no
        budget.
      - The locked sfdr row named no corners, so a 256-code transient of 2 to
@@ -152,12 +155,11 @@ R8 were found on the first landed layout.
      - The static, rout and settle benches run on the extracted macro at each
        crossing against the same limits, before each release and after any
        change to the circuit or the layout.
-     - In part. signoff/idac6.toml adds the crossings (ss, 1.08 V, -40 C;
-       ff, 1.08 V, 125 C; slow and fast transistors with the opposite RC
-       extremes; sf and fs) as corners, so every row, rout now and static and
-       settle once built, holds there on the same limits in every CI run. The
-       static bench runs on the extracted macro at every crossing; the settle
-       bench is not built yet (pending row unbuilt:run:crossings).
+     - signoff/idac6.toml adds the crossings (ss, 1.08 V, -40 C; ff, 1.08 V,
+       125 C; slow and fast transistors with the opposite RC extremes; sf and
+       fs) as corners, so every row, rout, static and settle alike, holds
+       there on the same limits in every CI run. The static and settle
+       benches run on the extracted macro at every crossing.
    * - S3. The VBP and VBC bias loop may start only from leakage.
      - If the PMOS copy of IREF that feeds the VBC branch is an ordinary unit
        cell with its cascode on VBC, then once VBC has risen with VDD all the

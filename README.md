@@ -45,7 +45,10 @@ doc/idac6.rst is the macro's datasheet. The static bench (benches/static.sp, rea
 benches/static_post.py) sweeps every code in one DC sweep; doc/static_speed.rst records a faster
 sweep that was tried and dropped. The start-up bench (benches/startup.sp, read by
 benches/startup_post.py, described in doc/startup.rst) ramps VDD and a kit-mirror reference sink
-from zero in both orders. santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
+from zero in both orders. The settle bench (benches/settle.sp, read by benches/settle_post.py,
+described in doc/settle.rst) steps the code from 31 to 32 and back at the D pins and prints the
+settling time of OUTP, the MSB's gate crossing and the glitch charge of each edge.
+santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
 the latch-up and wide-metal spacing rules; `make rules` runs them on every built cell before the
 sign-off, and doc/primitives.rst gives each cell's figures. doc/design_review.rst lists the findings of the
 plan's reviews with what covers each. The parts of the specification that are not built or not
