@@ -5,10 +5,9 @@
 
 * EDGE TIMING
 * Every D pin switches in 100 ps at once, 31 to 32 at 2 ns and back at 73 ns, and the record ends
-* 71 ns after the second edge. Each edge has 70 ns of record: an output that left the 0.5 LSB band
-* at the 50 ns limit comes within 0.1 LSB about 10 ns later at the load's time constant of about
-* 6 ns, and the post then asks for 10 ns more, its hold. The operating point at code 31 is the
-* settled state before the first edge.
+* 71 ns after the second edge. Each edge has 70 ns of record, so an output that leaves the 0.5 LSB
+* band at the 50 ns limit on a tail of up to about 7 ns still passes the post's 10 ns hold at the
+* end. The operating point at code 31 is the settled state before the first edge.
 .param first=2n second=73n ramp=100p
 
 * SUPPLIES AND REFERENCE

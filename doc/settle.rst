@@ -32,9 +32,8 @@ switching at the same instant.
      - end of the record
 
 The transient starts from the operating point, so OUTP is settled before the first edge. Each
-edge has 70 ns of record. An output that leaves the 0.5 LSB band at the 50 ns limit comes within
-0.1 LSB about 10 ns later at the load's time constant, and the post then asks for a further
-10 ns hold, so a figure up to the limit can be measured. The deck writes VDD, D0 to D5, OUTP,
+edge has 70 ns of record, long enough to measure a figure at the 50 ns limit (Post, below). The
+deck writes VDD, D0 to D5, OUTP,
 OUTN and the MSB's gates (v(xdac.gp5) and v(xdac.gn5), named as in the macro's schematic) to
 settle.txt.
 
@@ -47,7 +46,16 @@ Post
 
 benches/settle_post.py (santile/settle.py) reads settle.txt. Each edge's time is the instant
 at which D5 crosses VDD/2, and its record runs to 1 ns before the next edge, or to the end.
-OUTP's final value is its value at the end of that record.
+OUTP's final value is its value at the end of that record, and OUTP must move by at most 0.1 LSB
+over the last 10 ns of it (the hold).
+
+An output that is still moving over the hold ends short of its true final value, and a band
+centred there would be left early. The band is therefore narrowed by the movement over the hold,
+so such an output reads late rather than early. In the runs below OUTP moved by microvolts over
+the hold, which leaves the band as it is. On synthetic tails that leave the true band at 50 ns
+the post reads 50.52 ns for a time constant of 5 ns and 50.93 ns for 7 ns, and it fails the run
+for 10 ns, whose movement over the hold is 0.58 mV. So the bench measures figures up to the
+limit for tails of up to about 7 ns, and refuses slower ones there.
 
 We judge OUTP's voltage on the load, with 1 LSB = 1 uA times 5 kOhm = 5 mV, and not the current
 into the load. The voltage is what the next stage sees, and the row specifies the load, so the
@@ -63,8 +71,8 @@ integration, while the voltages moved by microvolts.
    * - Figure
      - Meaning
    * - settle_ns
-     - time from the D edge after which OUTP stays within 0.5 LSB (2.5 mV) of its final value,
-       linear between samples
+     - time from the D edge after which OUTP stays within 0.5 LSB (2.5 mV), less its movement
+       over the hold, of its final value, linear between samples
    * - cross_mv
      - voltage at which GP5 and GN5 cross within 1.5 ns of the D edge (the highest, if more than
        one)
@@ -310,8 +318,8 @@ Limitations
 - The reference is an ideal 1 uA sink. The bias nodes see the carry through the extracted
   macro, but a user's sink with its own capacitance is not modelled.
 - The runs are nominal corners without mismatch, as the settling row asks.
-- The final value is OUTP's value 70 ns after the edge (1 ns before the next edge for the up
-  edge). A tail slower than the hold can see would read as settled. The check that OUTP comes
+- The final value is OUTP's value at the end of the edge's record. A tail far slower than the
+  hold, moving less than 0.1 LSB over it, would shift the band unseen. The check that OUTP comes
   back to its code 31 value within 0.1 LSB after the round trip bounds such a tail.
 - The tail's time constant of about 7 ns, above the 5.8 ns of the load and the OUTP net, is
   measured but not explained.

@@ -59,14 +59,15 @@ def level_at(time, wave, at):
 
 
 def steady(time, wave, start, stop, where):
-    """OUTP's value at stop, after checking that it moves less than DRIFT over start to stop."""
+    """OUTP's value at stop and the most it moves from it over start to stop, after checking
+    that this is at most DRIFT."""
     span, waves = window(time, {"outp": wave}, start, stop)
     final = waves["outp"][-1]
     drift = np.abs(waves["outp"] - final).max()
     if drift > DRIFT:
         raise SimulationError(f"{where}: OUTP does not settle, it moves {drift * 1e3:.3f} mV over "
                               f"the {(stop - start) * 1e9:.3g} ns before {stop * 1e9:.3f} ns")
-    return final
+    return final, drift
 
 
 def band_exit(time, wave, final, band=BAND):
@@ -100,7 +101,7 @@ def edge_figures(table, name, start, stop, before):
     if stop - start <= HOLD:
         raise SimulationError(f"{where}: the record ends {(stop - start) * 1e9:.3g} ns after the "
                               f"D edge, short of the {HOLD * 1e9:g} ns hold")
-    final = steady(time, outp, stop - HOLD, stop, where)
+    final, drift = steady(time, outp, stop - HOLD, stop, where)
     low, high = code_range(CODES[name])
     if not low <= final <= high:
         raise SimulationError(f"{where}: OUTP ends at {final * 1e3:.3f} mV, outside "
@@ -111,8 +112,10 @@ def edge_figures(table, name, start, stop, before):
         raise SimulationError(f"{where}: OUTP steps {step:.3f} LSB, outside {STEP[0]:g} to "
                               f"{STEP[1]:g} LSB")
 
+    # An output still moving over the hold ends short of its true final value, which would move
+    # the band towards it and read early, so the band is narrowed by that movement.
     span, wave = window(time, {"outp": outp}, start, stop)
-    settled = band_exit(span, wave["outp"], final) - start
+    settled = band_exit(span, wave["outp"], final, BAND - drift) - start
     departure = wave["outp"] - final
     peak = departure[np.abs(departure).argmax()]
     # the charge into the load beyond an ideal current step at the D edge, from OUTP's voltage
@@ -145,7 +148,7 @@ def figures(path):
     if up - GUARD <= time[0]:
         raise SimulationError(f"the record starts {(up - time[0]) * 1e9:.3g} ns before the first "
                               f"D edge, so OUTP is not seen before it")
-    start = steady(time, outp, time[0], up - GUARD, "before the up edge")
+    start, _ = steady(time, outp, time[0], up - GUARD, "before the up edge")
     low, high = code_range(START)
     if not low <= start <= high:
         raise SimulationError(f"before the up edge: OUTP is at {start * 1e3:.3f} mV, outside "

@@ -175,6 +175,28 @@ def test_a_glitch_sets_the_peak_and_the_charge(tmp_path):
     assert values["settle_ns_up"] == pytest.approx(RISE / 2 * 1e9, abs=1e-6)
 
 
+@pytest.mark.parametrize("tau", [5e-9, 7e-9])
+def test_a_slow_tail_leaving_the_band_at_the_limit_reads_late(tmp_path, tau):
+    # OUTP holds at code 31 until t1 after the up edge and then rises 5 mV with time constant
+    # tau, so it leaves the band at 50 ns. The record ends with the tail's remainder still to
+    # come, and the band, narrowed by the tail's movement over the hold, is left later.
+    t1 = 50e-9 - tau * math.log(2)
+    up, stop = middle(UP), middle(DOWN) - settle.GUARD
+    tail = [(up + t1 + t, HIGH - 5 * MV * math.exp(-t / tau))
+            for t in np.arange(0, DOWN - up - t1, 0.1e-9)]
+    output = [(0, LOW), (up, LOW), *tail, (middle(DOWN), HIGH), (middle(DOWN) + FALL, LOW)]
+
+    def departure(t):
+        return 5 * MV * math.exp(-(t - t1) / tau)
+
+    remainder = departure(stop - up)
+    drift = departure(stop - up - settle.HOLD) - remainder
+    expected = t1 + tau * math.log(5 * MV / (2.5 * MV - drift + remainder))
+    values = figures(tmp_path, output=output)
+    assert values["settle_ns_up"] == pytest.approx(expected * 1e9, abs=0.01)
+    assert values["settle_ns_up"] > 50
+
+
 # ERRORS
 def test_an_output_that_never_settles_is_an_error(tmp_path):
     # still rising about 0.9 mV over the last 10 ns before the down edge
