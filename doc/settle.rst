@@ -52,10 +52,11 @@ over the last 10 ns of it (the hold).
 An output that is still moving over the hold ends short of its true final value, and a band
 centred there would be left early. The band is therefore narrowed by the movement over the hold,
 so such an output reads late rather than early. In the runs below OUTP moved by microvolts over
-the hold, which leaves the band as it is. On synthetic tails that leave the true band at 50 ns
-the post reads 50.52 ns for a time constant of 5 ns and 50.93 ns for 7 ns, and it fails the run
-for 10 ns, whose movement over the hold is 0.58 mV. So the bench measures figures up to the
-limit for tails of up to about 7 ns, and refuses slower ones there.
+the hold, so the narrowing moves their figures by a few picoseconds at most. tests/test_settle.py
+holds synthetic tails that leave the true band at 50 ns. The post reads 50.52 ns for a time
+constant of 5 ns and 50.93 ns for 7 ns, and it fails the run for 10 ns, whose movement over the
+hold is 0.58 mV. So the bench measures figures up to the limit for tails of up to about 7 ns,
+and refuses slower ones there.
 
 We judge OUTP's voltage on the load, with 1 LSB = 1 uA times 5 kOhm = 5 mV, and not the current
 into the load. The voltage is what the next stage sees, and the row specifies the load, so the

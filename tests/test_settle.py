@@ -197,6 +197,18 @@ def test_a_slow_tail_leaving_the_band_at_the_limit_reads_late(tmp_path, tau):
     assert values["settle_ns_up"] > 50
 
 
+def test_a_slower_tail_at_the_limit_is_refused(tmp_path):
+    # as above with a 10 ns time constant, which moves 0.58 mV over the hold
+    tau = 10e-9
+    t1 = 50e-9 - tau * math.log(2)
+    up = middle(UP)
+    tail = [(up + t1 + t, HIGH - 5 * MV * math.exp(-t / tau))
+            for t in np.arange(0, DOWN - up - t1, 0.1e-9)]
+    output = [(0, LOW), (up, LOW), *tail, (middle(DOWN), HIGH), (middle(DOWN) + FALL, LOW)]
+    with pytest.raises(SimulationError, match="the up edge: OUTP does not settle, it moves 0.581"):
+        figures(tmp_path, output=output)
+
+
 # ERRORS
 def test_an_output_that_never_settles_is_an_error(tmp_path):
     # still rising about 0.9 mV over the last 10 ns before the down edge
