@@ -115,7 +115,7 @@ R8 were found on the first landed layout.
      - The drivers end in cross-coupled NORs whose gates cross near VSS. The
        settle bench runs the mid-scale carry both ways on the extracted macro
        and prints the MSB's gate crossing on each edge: 11 to 50 mV over the
-       corners of signoff/idac6.toml, with OUTP settled in at most 8.24 ns
+       corners of signoff/idac6.toml, with OUTP settled in at most 8.25 ns
        and glitch charges of -5.22 to 2.83 fC (IDAC6 settling, Results).
    * - R6. The stretch SFDR row ran at three corners, and CI time had no
        budget.

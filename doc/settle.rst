@@ -49,15 +49,6 @@ at which D5 crosses VDD/2, and its record runs to 1 ns before the next edge, or 
 OUTP's final value is its value at the end of that record, and OUTP must move by at most 0.1 LSB
 over the last 10 ns of it (the hold).
 
-An output that is still moving over the hold ends short of its true final value, and a band
-centred there would be left early. The band is therefore narrowed by the movement over the hold,
-so such an output reads late rather than early. In the runs below OUTP moved by microvolts over
-the hold, so the narrowing moves their figures by a few picoseconds at most. tests/test_settle.py
-holds synthetic tails that leave the true band at 50 ns. The post reads 50.52 ns for a time
-constant of 5 ns and 50.93 ns for 7 ns, and it fails the run for 10 ns, whose movement over the
-hold is 0.58 mV. So the bench measures figures up to the limit for tails of up to about 7 ns,
-and refuses slower ones there.
-
 We judge OUTP's voltage on the load, with 1 LSB = 1 uA times 5 kOhm = 5 mV, and not the current
 into the load. The voltage is what the next stage sees, and the row specifies the load, so the
 load's own time constant belongs in the figure. The current into the load leaves that time
@@ -72,8 +63,8 @@ integration, while the voltages moved by microvolts.
    * - Figure
      - Meaning
    * - settle_ns
-     - time from the D edge after which OUTP stays within 0.5 LSB (2.5 mV), less its movement
-       over the hold, of its final value, linear between samples
+     - time from the D edge after which OUTP stays within 0.5 LSB (2.5 mV) of its final value,
+       linear between samples, the band narrowed by OUTP's movement over the hold (below)
    * - cross_mv
      - voltage at which GP5 and GN5 cross within 1.5 ns of the D edge (the highest, if more than
        one)
@@ -94,6 +85,15 @@ The glitch charge is zero for an ideal current step into the load. An ideal step
 and a capacitance C inside the macro reads C times the step, negative on the up edge, because
 that capacitance takes its share of the step's charge. The OUTP net of the macro holds
 160.7 fF (IDAC6 datasheet, Layout), about 0.8 fC of the figure.
+
+An output that is still moving over the hold ends short of its true final value, and a band
+centred there would be left early. The band is therefore narrowed by the movement over the hold,
+so such an output reads late rather than early. In the runs below OUTP moved by microvolts over
+the hold, and the narrowing moved their figures by 6 ps at most (against the runs at commit
+e97d0b3, whose post had no narrowing). tests/test_settle.py holds synthetic tails that leave the
+true band at 50 ns. The post reads 50.52 ns for a time constant of 5 ns and 50.93 ns for 7 ns,
+and it fails the run for 10 ns, whose movement over the hold is 0.58 mV. So the bench measures
+figures up to the limit for tails of up to about 7 ns, and refuses slower ones there.
 
 The post fails the run, and prints nothing, in each of these cases:
 
@@ -116,7 +116,7 @@ Results
 -------
 
 From ``signoff sim signoff/idac6.toml settle --corner CORNER -j 1 --out
-build/run-settle/corners/CORNER`` at commit e97d0b3, two corners at a time on two cores of a
+build/run-settle/corners/CORNER`` at commit 987d768, two corners at a time on two cores of a
 shared machine. The bench met the settling row at every corner.
 
 .. list-table::
@@ -133,58 +133,58 @@ shared machine. The bench met the settling row at every corner.
      - glitch down (fC)
      - run (s)
    * - tt
-     - 5.275
-     - 7.475
+     - 5.276
+     - 7.479
      - 21.1
      - 28.2
      - -54.5
      - -43.1
      - -4.92
      - 2.70
-     - 9.9
+     - 7.3
    * - slow
      - 3.862
-     - 8.238
+     - 8.242
      - 18.1
      - 24.5
      - -48.5
      - -37.0
      - -4.93
      - 2.73
-     - 7.4
+     - 6.8
    * - fast
-     - 6.212
-     - 6.857
+     - 6.214
+     - 6.860
      - 37.3
      - 46.3
      - -58.0
      - -46.9
      - -5.06
      - 2.68
-     - 8.0
+     - 8.8
    * - ss_cold
-     - 4.393
-     - 8.241
+     - 4.394
+     - 8.247
      - 11.1
      - 13.8
      - -51.9
      - -40.5
      - -5.22
      - 2.83
-     - 6.6
+     - 6.8
    * - ff_hot
-     - 5.393
-     - 7.087
+     - 5.395
+     - 7.090
      - 41.7
      - 50.3
      - -46.9
      - -35.9
      - -4.76
      - 2.47
-     - 7.4
+     - 9.4
    * - ss_rc_fast
-     - 3.849
-     - 8.243
+     - 3.850
+     - 8.247
      - 18.1
      - 24.5
      - -48.5
@@ -193,42 +193,43 @@ shared machine. The bench met the settling row at every corner.
      - 2.74
      - 7.5
    * - ff_rc_slow
-     - 6.219
-     - 6.851
+     - 6.221
+     - 6.854
      - 37.3
      - 46.3
      - -58.0
      - -46.9
      - -5.07
      - 2.67
-     - 7.1
+     - 7.8
    * - sf
-     - 5.575
-     - 7.250
+     - 5.576
+     - 7.254
      - 30.9
      - 37.5
      - -53.0
      - -41.6
      - -4.94
      - 2.65
-     - 9.0
+     - 7.8
    * - fs
-     - 5.022
-     - 7.640
+     - 5.023
+     - 7.644
      - 16.8
      - 24.9
      - -54.9
      - -44.1
      - -4.94
      - 2.70
-     - 7.3
+     - 7.9
 
-The worst figure is 8.243 ns, the down edge at ss_rc_fast, against the 50 ns row. The down edge
+The worst figure is 8.247 ns, the down edge at ss_cold and at ss_rc_fast, against the 50 ns
+row. The down edge
 is the slower one at every corner. The step read 0.999 to 1.000 LSB everywhere.
 
 The run time is the wall time of each ``signoff sim`` call, which also extracts the macro. The
-ngspice run itself took 3.8 to 6.0 s of it (at most 360 time points), and the post about 0.3 s.
-The nine corners took 37 s in all on the two cores.
+ngspice run itself took 3.9 to 6.2 s of it (at most 360 time points), and the post 0.2 to
+0.4 s. The nine corners took 39 s in all on the two cores.
 
 Both edges follow the same course. OUTP first falls, by 36 to 58 mV (7 to 12 LSB) over the
 corners, on the up edge and on the down edge alike. In the tables of the tt and slow runs the
@@ -247,20 +248,22 @@ the D pins (1 uA a code) into 1 pF of its own beside the bench's load, and whose
 follow D5 and its complement through 100 ps. OUTP then steps by 5 mV with a time constant of
 5 kOhm times 2 pF, 10 ns, and enters the 2.5 mV band 10 ns times ln(5 / 2.5) = 6.931 ns after
 each edge. The load receives 1 pF times 5 mV, 5 fC, less than an ideal step on the up edge and
-as much more on the down edge, and the gates cross at VDD/2. The post read 6.915 ns (up) and
-6.907 ns (down), -4.94 and +4.94 fC, and 600.0 mV on both edges (that test's deck and stand-in,
-run at commit e97d0b3). The test allows 0.1 ns, 0.1 fC and 1 mV. The 0.02 ns by which the
-settling falls short of the hand figure is the stand-in's own tail. The record holds seven of its
-time constants after each edge, so the final value is read 4.6 uV short, and the band then ends
-at 2.5046 mV from the true final value, which 10 ns times ln(5 / 2.5046) = 6.913 ns reaches. The
-same stand-in with its output held at 31 uA fails on the step check.
+as much more on the down edge, and the gates cross at VDD/2. The post read 6.946 ns (up) and
+6.935 ns (down), -4.94 and +4.94 fC, and 600.0 mV on both edges (that test's deck and stand-in,
+run at commit 987d768). The test allows 0.1 ns, 0.1 fC and 1 mV. The settling lies within
+0.015 ns of the hand figure. What is left is the stand-in's own tail, because the record holds
+only seven of its time constants after each edge. Its final value is read about 4.6 uV short,
+and its band is narrowed by about 8 uV, its movement over the hold. The same stand-in with its
+output held at 31 uA fails on the step check.
 
 Time step
 ---------
 
 ``python3 tests/cases/settle_step.py tt`` reruns the deck that ``signoff sim signoff/idac6.toml
-settle --corner tt`` wrote, with other time steps and trtol, one run a core and two at a time
-(commit e97d0b3). The bench's own setting is the first row.
+settle --corner tt`` wrote, with other time steps and trtol, one run a core and two at a time.
+The runs were made at commit e97d0b3, whose deck differs from this one in comments only, and
+their tables were read again by the post of commit 987d768 (``python3 benches/settle_post.py
+build/run-settle/step/tt/NAME/settle.txt``). The bench's own setting is the first row.
 
 .. list-table::
    :header-rows: 1
@@ -274,8 +277,8 @@ settle --corner tt`` wrote, with other time steps and trtol, one run a core and 
      - glitch down (fC)
      - ngspice (s)
    * - 500 ps, 1
-     - 5.275
-     - 7.475
+     - 5.276
+     - 7.479
      - 21.09
      - 28.19
      - -4.923
@@ -283,7 +286,7 @@ settle --corner tt`` wrote, with other time steps and trtol, one run a core and 
      - 4.7
    * - 500 ps, 7
      - 5.110
-     - 7.574
+     - 7.579
      - 14.04
      - 36.17
      - -4.746
@@ -291,15 +294,15 @@ settle --corner tt`` wrote, with other time steps and trtol, one run a core and 
      - 4.2
    * - 10 ps, 1
      - 5.301
-     - 7.450
+     - 7.454
      - 22.30
      - 29.15
      - -4.934
      - 2.678
      - 98.7
    * - 2 ps, 7
-     - 5.316
-     - 7.443
+     - 5.317
+     - 7.447
      - 22.45
      - 29.73
      - -4.949
