@@ -8,7 +8,7 @@ from santile.spice import SimulationError
 
 EDGES = ("up", "down")                  # 31 to 32, then 32 to 31
 CODES = {"up": 32, "down": 31}          # the code after each edge
-START = 31
+START = 31                              # the code before the up edge
 BITS = range(6)
 COLUMNS = ("time", "vdd", *(f"d{bit}" for bit in BITS), "outp", "outn", "xdac.gp5", "xdac.gn5")
 LOAD = (5e3, 1e-12)                     # ohm and farad on OUTP
@@ -54,10 +54,6 @@ def d_edges(table):
 
 
 # WAVEFORM HELPERS
-def level_at(time, wave, at):
-    return float(np.interp(at, time, wave))
-
-
 def steady(time, wave, start, stop, where):
     """OUTP's value at stop and the most it moves from it over start to stop, after checking
     that this is at most DRIFT."""
