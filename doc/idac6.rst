@@ -10,9 +10,10 @@ VBC is the IREF pin itself. Six drivers turn D0 to D5 into the switch gates, whi
 VSS so that a pair makes before it breaks. Both outputs carry the full 63 uA between them at
 every code.
 
-The figures on this page are those of the sign-off (``signoff run signoff/idac6.toml``) on the
-extracted macro, as ``bash .ci/run`` ran it on a clean clone of the commit named beside each
-table. The specification's limits are in signoff/idac6.limits.toml, and rows not met yet stand
+The figures on this page come from the sign-off's benches on the extracted macro, run by
+``bash .ci/run`` or by ``signoff sim`` at the commit named beside each table.
+``python3 doc/idac6_plots.py`` draws the plots in doc/idac6/ from the run folders of a sign-off
+run. The specification's limits are in signoff/idac6.limits.toml, and rows not met yet stand
 in signoff/pending.
 
 Pins
@@ -128,3 +129,279 @@ The gate wires from the drivers to the switch pairs are 9.2 to 14.3 um for bits 
 (santile/rules/latchup.py, which ``make rules`` runs, on the layout of ea31668) gives LU.a
 14.16 um and LU.b 7.07 um on the macro, both against 20 um. The LU.b figure is a driver NMOS,
 whose own ring is still its nearest substrate tie.
+
+Static performance
+------------------
+
+benches/static.sp sweeps the code from 0 to 63 in one DC sweep, decoded to D0 to D5 in the
+testbench, with OUTP and OUTN each into 5 kOhm and 1 pF and an ideal 1 uA sunk from IREF. Two
+bench diodes hold IREF between VSS and VDD, as a pad's protection diodes would, so that the DC
+solver cannot wander into a solution outside the resistor model's range (doc/static_speed.rst).
+benches/static_post.py reads OUTP's current at every code. DNL and INL use the endpoint LSB, the
+code 0 to 63 step over 63, full scale is 64 times that LSB, idd is the VDD source's current at
+the worst code with the reference included, and the departure is OUTP plus OUTN against 63 LSB
+at the worst code.
+
+.. list-table:: Static figures (``signoff sim signoff/idac6.toml static`` at 6c221cc)
+   :header-rows: 1
+
+   * - Corner
+     - abs(DNL) (LSB)
+     - abs(INL) (LSB)
+     - Full scale (uA)
+     - Supply (uA)
+     - Departure (LSB)
+   * - tt
+     - 0.0000
+     - 0.0004
+     - 63.982
+     - 63.991
+     - 0.0011
+   * - slow
+     - 0.0001
+     - 0.0009
+     - 64.001
+     - 64.091
+     - 0.0536
+   * - fast
+     - 0.0000
+     - 0.0004
+     - 64.004
+     - 64.020
+     - 0.0016
+   * - ss_cold
+     - 0.0000
+     - 0.0007
+     - 63.966
+     - 63.968
+     - 0.0014
+   * - ff_hot
+     - 0.0005
+     - 0.0034
+     - 63.983
+     - 64.964
+     - 0.0681
+   * - ss_rc_fast
+     - 0.0001
+     - 0.0010
+     - 63.999
+     - 64.089
+     - 0.0538
+   * - ff_rc_slow
+     - 0.0000
+     - 0.0003
+     - 63.995
+     - 64.011
+     - 0.0014
+   * - sf
+     - 0.0000
+     - 0.0004
+     - 63.978
+     - 63.989
+     - 0.0014
+   * - fs
+     - 0.0002
+     - 0.0004
+     - 63.984
+     - 63.995
+     - 0.0010
+
+The limits are 0.5 LSB for DNL and INL, 60.8 to 67.2 uA for full scale and 80 uA for the
+supply. Without mismatch the extracted macro has no gradient, so DNL and INL stay under
+0.004 LSB at every corner. The departure and the supply grow at 125 C, where junction leakage
+from the X nodes and the outputs reaches about 1 uA.
+
+Over 40 mismatch samples at tt (the kit's mismatch models, seeds 1 to 40) the worst DNL is
+0.287 LSB (sample 10) and the worst INL 0.145 LSB (sample 10), against 0.5 LSB, and full scale spreads over 63.26 to 65.21 uA.
+
+Start-up
+--------
+
+benches/startup.sp ramps VDD and the reference sink from zero in both orders, and a third case
+starts with VBC held at VDD, all at code 63. The user's sink is modelled as a kit NMOS mirror
+fed by an ideal 1 uA, so the IREF pin is never pulled below VSS. doc/startup.rst gives the bench
+and its post. The figure is the time, after the later ramp, from which OUTP's current stays
+within 1 LSB of its final value, the worst of the three cases.
+
+The limit is 5 us (row startup_time, every corner). By hand, the bias node of about 1 pF (the
+gates of the 64 units) slews at about 1 V/us on the 1 uA reference, so it needs about 0.5 us to
+come down from VDD to where the units conduct, and then a few time constants to settle. A user
+of an analog IP block expects start-up in microseconds, and 5 us is about three times the worst
+corner. A start-up that waits on leakage (nA on 1 pF, milliseconds) fails it. A second row,
+startup_pins, requires every pin to stay within -0.3 V to VDD + 0.3 V throughout.
+
+.. list-table:: Start-up figures (``bash .ci/run`` on a clean clone of 6023882)
+   :header-rows: 1
+
+   * - Corner
+     - Start-up (ns)
+     - Worst case
+     - Least pin margin (mV)
+     - IREF pin (mV)
+   * - tt
+     - 1498
+     - vbc_high
+     - 287.6
+     - 394
+   * - slow
+     - 1702
+     - vbc_high
+     - 284.7
+     - 228
+   * - fast
+     - 1335
+     - vbc_high
+     - 289.5
+     - 574
+   * - ss_cold
+     - 1403
+     - vbc_high
+     - 288.6
+     - 237
+   * - ff_hot
+     - 1681
+     - vbc_high
+     - 287.0
+     - 356
+   * - ss_rc_fast
+     - 1702
+     - vbc_high
+     - 285.2
+     - 256
+   * - ff_rc_slow
+     - 1342
+     - vbc_high
+     - 289.2
+     - 544
+   * - sf
+     - 1494
+     - vbc_high
+     - 287.5
+     - 422
+   * - fs
+     - 1500
+     - vbc_high
+     - 287.7
+     - 368
+
+.. image:: idac6/static_tt.png
+
+.. image:: idac6/static_samples.png
+
+Settling
+--------
+
+benches/settle.sp steps the code from 31 to 32 and back at the D pins, all six at once with
+100 ps edges, so the drivers, their skew and the MSB's gate crossing are in the figure.
+doc/settle.rst gives the bench and its post. Settling is the last time after the edge that OUTP
+leaves a band of 0.5 LSB (2.5 mV on the load) round its final value, and the row takes the worse
+of the two edges against 50 ns.
+
+.. list-table:: Settling (``signoff sim signoff/idac6.toml settle`` at ed1871c)
+   :header-rows: 1
+
+   * - Corner
+     - 31 to 32 (ns)
+     - 32 to 31 (ns)
+     - MSB gate crossing, up and down (mV)
+     - Glitch charge, up and down (fC)
+   * - tt
+     - 5.28
+     - 7.48
+     - 21.1, 28.2
+     - -4.92, 2.70
+   * - slow
+     - 3.86
+     - 8.24
+     - 18.1, 24.5
+     - -4.93, 2.73
+   * - fast
+     - 6.21
+     - 6.86
+     - 37.3, 46.3
+     - -5.06, 2.68
+   * - ss_cold
+     - 4.39
+     - 8.25
+     - 11.1, 13.8
+     - -5.22, 2.83
+   * - ff_hot
+     - 5.39
+     - 7.09
+     - 41.7, 50.3
+     - -4.76, 2.47
+   * - ss_rc_fast
+     - 3.85
+     - 8.25
+     - 18.1, 24.5
+     - -4.92, 2.74
+   * - ff_rc_slow
+     - 6.22
+     - 6.85
+     - 37.3, 46.3
+     - -5.07, 2.67
+   * - sf
+     - 5.58
+     - 7.25
+     - 30.9, 37.5
+     - -4.94, 2.65
+   * - fs
+     - 5.02
+     - 7.64
+     - 16.8, 24.9
+     - -4.94, 2.70
+
+The down edge is the slower at every corner, and the worst is 8.25 ns at ss_cold. OUTP dips by 7
+to 12 LSB for a fraction of a nanosecond on both edges, as the MSB's pair hands over. The tail
+then decays with a time constant of 6.7 to 7.3 ns at tt, against 5.8 ns for the load with the
+OUTP net's capacitance; these runs do not show where the difference comes from.
+
+.. image:: idac6/settle_ss_cold.png
+
+Spectrum and supply in use
+--------------------------
+
+benches/sine.sp (typed out by benches/sine_deck.py) plays 256 codes of a full-scale sine at
+20 MS/s, 13 cycles in the record (1.015625 MHz), with 100 ps D edges. The whole OUTP waveform is
+resampled every 10 ps and its spectrum over 0 to 10 MHz gives the SFDR. doc/sine.rst gives the
+bench, its post and the synthetic checks.
+
+.. list-table:: Sine at tt (``signoff sim signoff/idac6.toml sine --corner tt`` at ed1871c)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - SFDR
+     - 49.17 dBc, largest spur at 2.109 MHz
+     - sfdr, at least 45 dBc (stretch)
+   * - Second and third harmonics
+     - -52.5 and -62.3 dBc
+     -
+   * - Supply current averaged over the record
+     - 69.21 uA
+     - sine_supply, at most 80 uA
+   * - Supply current of the static sweep, worst code
+     - 63.991 uA
+     - supply, at most 80 uA
+
+The 6-bit codes alone limit the SFDR to 49.07 dBc at this input (an ideal DAC playing the same
+codes, doc/sine.rst), so the macro's own errors take only 0.1 dB there, and the stretch row has
+about 4 dB in hand. The macro's second harmonic, -52.5 dBc against -72.2 dBc for the ideal codes,
+is already in the settled output values, which bow by up to 0.11 LSB while the static INL at tt
+is 0.0004 LSB. A run that also saved the bias nodes (doc/sine.rst) shows VBC, the
+high-impedance IREF pin, swinging 62 mV peak to peak while the codes play, which points at the
+bias. No fix has been tried. The drivers' switching costs
+about 5.2 uA beyond the static supply current.
+
+.. image:: idac6/spectrum_tt.png
+
+Every row
+---------
+
+The table gives every row of signoff/idac6.toml at every corner, typed out by
+``python3 doc/idac6_plots.py --values ...`` from the values.csv files of the runs named in it.
+driver_crossing and driver_pair_current are unmet and stand in signoff/pending with their
+reasons (doc/drivers.rst).
+
+.. include:: idac6/rows.rst

@@ -213,6 +213,10 @@ build/run-startup/.
      - 287.7
      - 221.8
 
+On the extracted macro, with its top wiring, the sign-off's own runs (``bash .ci/run`` on a
+clean clone of 6023882) gave 1335 ns (fast) to 1702 ns (slow and ss_rc_fast), the held case the
+slowest at every corner, and a least pin margin of 284.7 mV; doc/idac6.rst gives them by corner.
+
 Code, sink and IREF are the vdd_first case's (the three cases end within 0.02 uA of each other).
 The worst start-up is 1697 ns, the held case at slow, and the held case is the slowest at every
 corner. The least pin margin, 284.7 mV at slow, is the IREF pin 15 mV above VDD at 0 V in the

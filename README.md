@@ -41,7 +41,7 @@ doc/bias_switches.rst is the datasheet of the bias and the switch pairs. doc/dri
 drivers, the targets of their rows and the figures of the driver bench (benches/drivers.sp,
 typed out by benches/drivers_deck.py and read by benches/drivers_post.py). xschem/idac6.sch is
 the macro's schematic from its cells' symbols, and santile/idac6/macro.py draws its layout.
-doc/idac6.rst is the macro's datasheet. The static bench (benches/static.sp, read by
+doc/idac6.rst is the macro's datasheet; `python3 doc/idac6_plots.py` (which needs matplotlib, not part of CI) draws its plots and its table of every row from a sign-off run. The static bench (benches/static.sp, read by
 benches/static_post.py) sweeps every code in one DC sweep; doc/static_speed.rst records a faster
 sweep that was tried and dropped. The start-up bench (benches/startup.sp, read by
 benches/startup_post.py, described in doc/startup.rst) ramps VDD and a kit-mirror reference sink
