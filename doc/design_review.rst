@@ -178,8 +178,11 @@ R8 were found on the first landed layout.
        zero in both orders at each corner and crossing.
      - The bias study judged a replica branch whose copy is a source device
        with no VBC cascode (doc/bias.rst), and the chosen bias is a resistor
-       in the reference path, which holds no loop. The start-up bench is
-       not built yet (pending row unbuilt:bench:startup).
+       in the reference path, which holds no loop. The start-up bench ramps
+       VDD and a kit-mirror sink from zero in both orders, and from VBC held
+       at VDD, at every corner and crossing: OUTP comes within 1 LSB 1335 to
+       1702 ns after the later ramp (``bash .ci/run`` on a clean clone of
+       6023882; rows startup_time and startup_pins).
 
    * - R7. Six rows of the first site break LU.a.
      - The first site, M1 above M2 in 3.27 by 6.69 um, makes six rows 40 um
@@ -277,7 +280,9 @@ R8 were found on the first landed layout.
      - The start-up bench models the user's sink as a kit NMOS mirror fed by
        an ideal current, fails if any pin leaves -0.3 V to VDD + 0.3 V, and
        adds a case that starts with VBC at VDD.
-     - Not built yet (unbuilt:bench:startup).
+     - benches/startup.sp does so (doc/startup.rst). Every pin stays at least
+       284.7 mV inside that window at every corner, and the case from VBC at
+       VDD is the slowest, 1702 ns at slow (the same CI run as S3).
    * - R13. Drivers padded to the MSB's load draw 13 to 18 uA in use.
      - Padding every gate node to the MSB's load of about 0.2 pF costs about
        0.3 pC a toggle. A full-scale sine at 20 MS/s toggles 2 to 3 bits a
