@@ -81,7 +81,8 @@ R8 were found on the first landed layout.
        tests/test_latchup.py shows it failing LU.a on the array's ring
        fault and LU.b on tests/faults/pair_ptap_ring_deleted.patch, which
        signoff's fault check catches on lvs and on LU.b as well. The
-       drivers' ring fault is not built yet.
+       drivers' ring fault (R11) is caught the same way, on lvs and on LU.b
+       of idac6_drivers.
    * - R4. The sizing expressions as first set up cannot agree with ngspice.
      - The common-source row of M1 with R_D set to the resistance into the
        source of M2 gives 0.663, which is the gain to the drain of M1. The

@@ -112,7 +112,7 @@ Results
 -------
 
 From ``python3 tests/cases/startup_run.py tt slow fast ss_cold ff_hot ss_rc_fast ff_rc_slow sf
-fs`` at commit c13557a. The macro has no layout yet, so the runs use a stand-in netlist: the
+fs`` at commit c13557a, before the macro had a layout, so the runs use a stand-in netlist: the
 extracted idac6_array, idac6_bias, idac6_switches and idac6_drivers (``signoff extract
 signoff/idac6.toml`` on the layouts of that commit) under the idac6 top of the schematic
 netlist, with the model sections of each corner of signoff/idac6.toml. The stand-in has no
