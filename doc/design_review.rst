@@ -135,7 +135,8 @@ R8 were found on the first landed layout.
        with the DAC top. The sine bench runs at tt only, 1 min 39 s for one
        run (``signoff sim signoff/idac6.toml sine --corner tt`` at b98de3e);
        its steps follow S1, not the 1 ns of the fix. A whole CI run with it
-       is not timed yet.
+       took 29 min 41 s on two cores (``bash .ci/run`` on a clean clone of
+       f58f134).
    * - S1. The sine bench as planned cannot see glitches or skew between the
        bit drivers.
      - The plan samples the output only at code ends. If bit 5 switches 2 ns

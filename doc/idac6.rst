@@ -142,7 +142,7 @@ code 0 to 63 step over 63, full scale is 64 times that LSB, idd is the VDD sourc
 the worst code with the reference included, and the departure is OUTP plus OUTN against 63 LSB
 at the worst code.
 
-.. list-table:: Static figures (``signoff sim signoff/idac6.toml static`` at 6c221cc)
+.. list-table:: Static figures (``bash .ci/run`` on a clean clone of f58f134)
    :header-rows: 1
 
    * - Corner
@@ -230,7 +230,7 @@ of an analog IP block expects start-up in microseconds, and 5 us is about three 
 corner. A start-up that waits on leakage (nA on 1 pF, milliseconds) fails it. A second row,
 startup_pins, requires every pin to stay within -0.3 V to VDD + 0.3 V throughout.
 
-.. list-table:: Start-up figures (``bash .ci/run`` on a clean clone of 6023882)
+.. list-table:: Start-up figures (``bash .ci/run`` on a clean clone of f58f134)
    :header-rows: 1
 
    * - Corner
@@ -297,7 +297,7 @@ doc/settle.rst gives the bench and its post. Settling is the last time after the
 leaves a band of 0.5 LSB (2.5 mV on the load) round its final value, and the row takes the worse
 of the two edges against 50 ns.
 
-.. list-table:: Settling (``signoff sim signoff/idac6.toml settle`` at ed1871c)
+.. list-table:: Settling (``bash .ci/run`` on a clean clone of f58f134)
    :header-rows: 1
 
    * - Corner
@@ -366,7 +366,7 @@ benches/sine.sp (typed out by benches/sine_deck.py) plays 256 codes of a full-sc
 resampled every 10 ps and its spectrum over 0 to 10 MHz gives the SFDR. doc/sine.rst gives the
 bench, its post and the synthetic checks.
 
-.. list-table:: Sine at tt (``signoff sim signoff/idac6.toml sine --corner tt`` at ed1871c)
+.. list-table:: Sine at tt (``bash .ci/run`` on a clean clone of f58f134)
    :header-rows: 1
 
    * - Figure
@@ -400,7 +400,8 @@ Every row
 ---------
 
 The table gives every row of signoff/idac6.toml at every corner, typed out by
-``python3 doc/idac6_plots.py --values ...`` from the values.csv files of the runs named in it.
+``python3 doc/idac6_plots.py SPEC --values SPEC/values.csv RUN`` from the run named in it, whose
+run folders also gave the plots on this page.
 driver_crossing and driver_pair_current are unmet and stand in signoff/pending with their
 reasons (doc/drivers.rst).
 

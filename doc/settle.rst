@@ -327,4 +327,5 @@ Limitations
   back to its code 31 value within 0.1 LSB after the round trip bounds such a tail.
 - The tail's time constant of about 7 ns, above the 5.8 ns of the load and the OUTP net, is
   measured but not explained.
-- The bench's time is measured per corner. A whole CI run with the bench has not been timed.
+- The bench's time is measured per corner here. A whole CI run with it took 29 min 41 s on two
+  cores (``bash .ci/run`` on a clean clone of f58f134), as the README gives.

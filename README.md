@@ -90,9 +90,11 @@ installs with it; the tests need `pytest`.
 ## CI time
 
 One whole `bash .ci/run` on a clean clone, with an empty HOME and on two cores
-(`taskset -c 0,1`), took 7 min 1 s at commit 224975c: 87 s of tests, 260 s of spec rows and
-the rest for the install, the build, the own rule checks, drc, lvs, pex and nine planted
-faults. The driver bench, at every corner, is the largest new part of that time. It is to be timed again
+(`taskset -c 2,3`), took 29 min 41 s at commit f58f134: 109 s of tests, 1303 s of spec rows and
+354 s of planted faults, the rest for the install, the build, the own rule checks, drc, lvs and
+pex. The static bench is most of it: 49 DC sweeps of the macro (nine corners and 40 mismatch
+samples) in the spec rows, and nine more under the halved-MSB fault. It is to be timed again
 before each change that adds a bench; the budget is 60 minutes. The sizing studies
-(`make sizing`, doc/primitive_sizing.py, doc/placement.py, doc/array_gradient.py, doc/bias_study.py) and the
-array datasheet (doc/unit_array.py) are not part of CI.
+(`make sizing`, doc/primitive_sizing.py, doc/placement.py, doc/array_gradient.py, doc/bias_study.py), the
+array datasheet (doc/unit_array.py) and the IDAC6 datasheet's plots (doc/idac6_plots.py) are not
+part of CI.
