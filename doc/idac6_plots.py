@@ -30,6 +30,16 @@ def save(figure, name, out):
 
 
 # STATIC
+def linearity_axis(axis, dnl, inl, title):
+    for values, label in ((dnl, "DNL"), (inl, "INL")):
+        axis.plot(sorted(values), [values[code] for code in sorted(values)], ".-", label=label)
+    axis.set_xlabel("code")
+    axis.set_ylabel("LSB")
+    axis.set_title(title)
+    axis.legend()
+    axis.grid(True, alpha=0.3)
+
+
 def transfer(folder, out):
     """OUTP and OUTN against code, and the DNL and INL of OUTP, at tt."""
     path = folder / "tt" / "static.txt"
@@ -44,13 +54,7 @@ def transfer(folder, out):
     top.set_title("Transfer at tt")
     top.legend()
     top.grid(True, alpha=0.3)
-    bottom.plot(sorted(dnl), [dnl[code] for code in sorted(dnl)], ".-", label="DNL")
-    bottom.plot(codes, [inl[code] for code in codes], ".-", label="INL")
-    bottom.set_xlabel("code")
-    bottom.set_ylabel("LSB")
-    bottom.set_title(f"DNL and INL at tt (endpoint LSB {lsb * 1e6:.4f} uA)")
-    bottom.legend()
-    bottom.grid(True, alpha=0.3)
+    linearity_axis(bottom, dnl, inl, f"DNL and INL at tt (endpoint LSB {lsb * 1e6:.4f} uA)")
     save(figure, "static_tt.png", out)
 
 
@@ -77,13 +81,7 @@ def samples(folder, out):
     top.set_title(f"{SAMPLES} mismatch samples")
     top.legend(fontsize=8)
     top.grid(True, alpha=0.3)
-    bottom.plot(sorted(dnl), [dnl[code] for code in sorted(dnl)], ".-", label="DNL")
-    bottom.plot(sorted(inl), [inl[code] for code in sorted(inl)], ".-", label="INL")
-    bottom.set_xlabel("code")
-    bottom.set_ylabel("LSB")
-    bottom.set_title(f"Sample {chosen}, the worst DNL")
-    bottom.legend()
-    bottom.grid(True, alpha=0.3)
+    linearity_axis(bottom, dnl, inl, f"Sample {chosen}, the worst DNL")
     save(figure, "static_samples.png", out)
 
 

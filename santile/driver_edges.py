@@ -30,11 +30,7 @@ class Edge:
 
 # READING
 def read_table(path):
-    table = wrdata.read_table(path, "driver waveforms")
-    wrdata.require(table, path, ("time", "vdd"))
-    if np.any(np.diff(table["time"]) <= 0):
-        raise SimulationError(f"{path}: time does not rise at every row")
-    return table
+    return wrdata.read_waveforms(path, "driver waveforms", ("vdd",))
 
 
 # WAVEFORM HELPERS

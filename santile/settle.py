@@ -25,11 +25,7 @@ STEP = (0.5, 1.5)                       # LSB; the dnl row's range of one code s
 
 # READING
 def read_table(path):
-    table = wrdata.read_table(path, "settle waveforms")
-    wrdata.require(table, path, COLUMNS)
-    if np.any(np.diff(table["time"]) <= 0):
-        raise SimulationError(f"{path}: time does not rise at every row")
-    return table
+    return wrdata.read_waveforms(path, "settle waveforms", COLUMNS)
 
 
 # D EDGES

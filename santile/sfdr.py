@@ -82,11 +82,7 @@ def lead_codes(record=RECORD):
 
 # READING
 def read_table(path):
-    table = wrdata.read_table(path, "sine waveforms")
-    wrdata.require(table, path, COLUMNS)
-    if np.any(np.diff(table["time"]) <= 0):
-        raise SimulationError(f"{path}: time does not rise at every row")
-    return table
+    return wrdata.read_waveforms(path, "sine waveforms", COLUMNS)
 
 
 def window(time, wave, start, stop):

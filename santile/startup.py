@@ -29,11 +29,7 @@ def table_path(folder, case):
 
 def read_case(folder, case):
     path = table_path(folder, case)
-    table = wrdata.read_table(path, f"{case} start-up waveforms")
-    wrdata.require(table, path, COLUMNS)
-    if np.any(np.diff(table["time"]) <= 0):
-        raise SimulationError(f"{path}: time does not rise at every row")
-    return table
+    return wrdata.read_waveforms(path, f"{case} start-up waveforms", COLUMNS)
 
 
 # WAVEFORM HELPERS

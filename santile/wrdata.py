@@ -53,3 +53,12 @@ def require(table, path, names):
     for name in names:
         if name not in table:
             raise SimulationError(f"{path} has no column {name}")
+
+
+def read_waveforms(path, what, names):
+    """A transient's table with the named columns, its time rising at every row."""
+    table = read_table(path, what)
+    require(table, path, ("time", *names))
+    if np.any(np.diff(table["time"]) <= 0):
+        raise SimulationError(f"{path}: time does not rise at every row")
+    return table

@@ -1,12 +1,11 @@
-import io
 import json
 import os
 import subprocess
 import sys
-import tarfile
 from pathlib import Path
 
 import pytest
+from copies import patched_copy
 from schematics import wired
 
 from santile import idac6
@@ -23,15 +22,7 @@ HALVED = {"M1": 0.35, "M2": 1.05}
 
 
 def copy(folder, patch=None):
-    """The committed project in folder, with the patch applied."""
-    archive = subprocess.run(["git", "-C", str(ROOT), "archive", "HEAD"], capture_output=True,
-                             check=True).stdout
-    with tarfile.open(fileobj=io.BytesIO(archive)) as tar:
-        tar.extractall(folder, filter="data")
-    if patch:
-        with open(FAULTS / patch) as text:
-            subprocess.run(["patch", "-p1"], cwd=folder, stdin=text, check=True, capture_output=True)
-    return folder
+    return patched_copy(folder, patch)
 
 
 def drawn_units(folder):

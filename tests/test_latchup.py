@@ -1,13 +1,12 @@
 import copy
-import io
 import math
 import os
 import subprocess
 import sys
-import tarfile
 from pathlib import Path
 
 import pytest
+from copies import patched_copy
 
 from santile import kit as kits
 from santile.errors import KitError
@@ -16,7 +15,6 @@ from santile.rules.layout import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FAULTS = ROOT / "tests" / "faults"
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
 
 sys.path.insert(0, str(CASES))
@@ -174,13 +172,7 @@ def test_non_manhattan_shape(drawn, kit):
 # PLANTED FAULTS
 def built(folder, patch, cells):
     """The committed project in folder, with the patch applied, and the named cells built."""
-    archive = subprocess.run(["git", "-C", str(ROOT), "archive", "HEAD"], capture_output=True,
-                             check=True).stdout
-    with tarfile.open(fileobj=io.BytesIO(archive)) as tar:
-        tar.extractall(folder, filter="data")
-    if patch:
-        with open(FAULTS / patch) as text:
-            subprocess.run(["patch", "-p1"], cwd=folder, stdin=text, check=True, capture_output=True)
+    patched_copy(folder, patch)
     temporary = folder / "klayout_tmp"
     temporary.mkdir()
     environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=str(temporary))
