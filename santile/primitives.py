@@ -577,9 +577,9 @@ def unit_array(drawer, name, rows, columns, weights, source, cascode):
 
     cell = drawer.layout.create_cell(name)
     routed = draw_rows(drawer, cell, device_rows, "VDD", local, plan)
-    ringed(drawer, cell, routed, "pmos", "VDD")
+    ntap, ptap = ringed(drawer, cell, routed, "pmos", "VDD")
     signal_pins(drawer, cell, routed, ("VBP", "VBC", *weights))
-    return cell, {"pattern": pattern, "routed": routed}
+    return cell, {"pattern": pattern, "routed": routed, "ntap": ntap, "ptap": ptap}
 
 
 ARRAY_PINS = ("VDD", "VSS", "VBP", "VBC")     # supply and bias pins of a unit array

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from santile import guard_ring, route
+from santile import route
 from santile.errors import ParameterError
 from santile.geometry import Box, snap_down, snap_up, to_dbu
 
@@ -104,7 +104,7 @@ def gap_to(x, low, high):
 
 
 class Frame:
-    """A sub-cell's transformation into the macro, applied to boxes and points in nm."""
+    """A sub-cell's transformation into the macro, applied to boxes in nm."""
 
     def __init__(self, pya, cell, trans):
         self.pya = pya
@@ -119,12 +119,6 @@ class Frame:
     def bbox(self):
         b = self.trans * self.cell.bbox()
         return Box(b.left, b.bottom, b.right, b.top)
-
-
-def ring_plans(kit, routed):
-    """The ntap and ptap rings that primitives.ringed drew round a routed core."""
-    inner = guard_ring.plan_ring(kit, "ntap", routed["core"])
-    return inner, guard_ring.plan_ring(kit, "ptap", inner.well)
 
 
 def middle(box):
@@ -254,7 +248,7 @@ def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BI
                    for net, (source, target) in gate_routes.items()}
 
     # RINGS IN THE MACRO FRAME
-    a_ntap, a_ptap = ring_plans(kit, routed)
+    a_ntap, a_ptap = array_info["ntap"], array_info["ptap"]
     a_ntap_bar, a_ptap_bar = a.box(a_ntap.bars[2]), a.box(a_ptap.bars[2])
     s_ntap, s_ptap = switch_info["ntap"], switch_info["ptap"]
     d_ntap, d_ptap = driver_info["ntap"], driver_info["ptap"]
