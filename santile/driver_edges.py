@@ -34,6 +34,18 @@ def read_table(path):
 
 
 # WAVEFORM HELPERS
+def band_exit(time, wave, final, band):
+    """Last time at which the wave leaves the band around final, linear between samples; the
+    first sample's time if it never leaves."""
+    outside = np.flatnonzero(np.abs(wave - final) > band)
+    if outside.size == 0:
+        return time[0]
+    k = outside[-1]
+    edge = final + np.sign(wave[k] - final) * band
+    fraction = (edge - wave[k]) / (wave[k + 1] - wave[k])
+    return time[k] + fraction * (time[k + 1] - time[k])
+
+
 def crossings(time, level):
     """Times where level changes sign, linear between samples, and whether it rises there.
     Across a run of samples exactly at zero the crossing is the run's first sample."""

@@ -3,7 +3,7 @@
 import numpy as np
 
 from santile import wrdata
-from santile.driver_edges import crossings, window
+from santile.driver_edges import band_exit, crossings, window
 from santile.spice import SimulationError
 
 EDGES = ("up", "down")                  # 31 to 32, then 32 to 31
@@ -60,18 +60,6 @@ def steady(time, wave, start, stop, where):
         raise SimulationError(f"{where}: OUTP does not settle, it moves {drift * 1e3:.3f} mV over "
                               f"the {(stop - start) * 1e9:.3g} ns before {stop * 1e9:.3f} ns")
     return final, drift
-
-
-def band_exit(time, wave, final, band=BAND):
-    """Last time at which the wave leaves the band around final, linear between samples; the
-    first sample's time if it never leaves."""
-    outside = np.flatnonzero(np.abs(wave - final) > band)
-    if outside.size == 0:
-        return time[0]
-    k = outside[-1]
-    edge = final + np.sign(wave[k] - final) * band
-    fraction = (edge - wave[k]) / (wave[k + 1] - wave[k])
-    return time[k] + fraction * (time[k + 1] - time[k])
 
 
 def integral(time, wave):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from santile import wrdata
+from santile.driver_edges import band_exit
 from santile.spice import SimulationError
 
 CASES = ("vdd_first", "sink_first", "vbc_high")
@@ -48,17 +49,6 @@ def ramp_end(time, wave, where):
     return time[k] + fraction * (time[k + 1] - time[k])
 
 
-def band_entry(time, current, final):
-    """Time after which the current stays within one LSB of final, linear between samples."""
-    outside = np.flatnonzero(np.abs(current - final) > LSB)
-    if outside.size == 0:
-        return time[0]
-    k = outside[-1]
-    edge = final + np.sign(current[k] - final) * LSB
-    fraction = (edge - current[k]) / (current[k + 1] - current[k])
-    return time[k] + fraction * (time[k + 1] - time[k])
-
-
 def code_range():
     """OUTP's final current must lie in the full-scale row's range scaled to the code, A."""
     return tuple(limit * CODE / CODES for limit in FULL_SCALE)
@@ -95,7 +85,7 @@ def case_figures(table, case):
                               f"for 1 uA sunk, outside {low * 1e6:.2f} to {high * 1e6:.2f} uA, "
                               f"the full-scale range at code {CODE}")
 
-    settled = max(band_entry(time, current, final) - start, 0.0)
+    settled = max(band_exit(time, current, final, LSB) - start, 0.0)
     margins = [np.minimum(table[pin] + WINDOW, table["vdd"] + WINDOW - table[pin]).min()
                for pin in PINS]
     return {"startup_ns": settled * 1e9,
