@@ -60,7 +60,7 @@ switch pairs and the drivers through Metal2 bridges, and the inputs and supplies
 drivers' own Metal3 lines. The wires between cells are Metal3 lines with Metal4 jogs, and
 santile/idac6/macro.py places the switch pairs and the drivers where those jogs are shortest.
 
-.. list-table::
+.. list-table:: Cells (areas from ``bash .ci/run`` on a clean clone of f58f134)
    :header-rows: 1
 
    * - Cell
