@@ -96,7 +96,8 @@ missing column, a field that is not a number, a NaN, time that does not rise), i
 cover the record, if any simulator step inside the record is longer than 5 ns, if the
 fundamental is under 1e-6 of the waveform's largest value, or if OUTP drifts by more than
 0.1 mV across the record. Repeated, such a drift is a sawtooth that puts drift / (pi k) in bin k,
-so 0.1 mV stays under -74 dBc of the fundamental in every bin.
+so 0.1 mV gives at most -73.9 dBc of a full-scale fundamental (157.5 mV on the load), in bin 1,
+and less in every bin above it.
 
 Figures
 -------

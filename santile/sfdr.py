@@ -174,7 +174,7 @@ def figures(path, record=RECORD):
             raise SimulationError(f"{path}: OUTP holds exactly nothing at harmonic {order}")
         values[f"hd{order}_dbc"] = 20 * math.log10(level / fundamental)
     # Repeated, a drift across the record is a sawtooth that puts drift / (pi k) in bin k, so
-    # 0.1 mV stays under -74 dBc of a full-scale fundamental in every bin.
+    # 0.1 mV gives at most -73.9 dBc of a full-scale fundamental (157.5 mV), in bin 1.
     ends = np.interp([record.start, record.stop], time, outp)
     drift = float(ends[1] - ends[0])
     if abs(drift) > DRIFT:
