@@ -211,7 +211,7 @@ supply. Without mismatch the extracted macro has no gradient, so DNL and INL sta
 0.004 LSB at every corner. The departure and the supply grow at 125 C, where junction leakage
 from the X nodes and the outputs reaches about 1 uA.
 
-Over 40 mismatch samples at tt (the kit's mismatch models, seeds 1 to 40) the worst DNL is
+Over 40 mismatch samples at tt (the kit's mismatch models, seeds 1 to 40, in the same run) the worst DNL is
 0.287 LSB (sample 10) and the worst INL 0.145 LSB (sample 10), against 0.5 LSB, and full scale spreads over 63.26 to 65.21 uA.
 
 Start-up
@@ -386,8 +386,9 @@ bench, its post and the synthetic checks.
      - supply, at most 80 uA
 
 The 6-bit codes alone limit the SFDR to 49.07 dBc at this input (an ideal DAC playing the same
-codes, doc/sine.rst), so the macro's own errors take only 0.1 dB there, and the stretch row has
-about 4 dB in hand. The macro's second harmonic, -52.5 dBc against -72.2 dBc for the ideal codes,
+codes, doc/sine.rst). The macro reads 0.1 dB above that floor, its largest spur falling in the
+same bin as the ideal codes' and a little lower, so its own errors cost nothing there yet; the
+stretch row has about 4 dB in hand. The macro's second harmonic, -52.5 dBc against -72.2 dBc for the ideal codes,
 is already in the settled output values, which bow by up to 0.11 LSB while the static INL at tt
 is 0.0004 LSB. A run that also saved the bias nodes (doc/sine.rst) shows VBC, the
 high-impedance IREF pin, swinging 62 mV peak to peak while the codes play, which points at the
