@@ -365,9 +365,10 @@ run time measured above, 30 to 62 s a sweep.
 
 The plain sweep has the same weakness in a milder form. In ``bash .ci/run`` on a clean clone of
 ba3f1be, mismatch sample 25 at tt left the solution at code 25 for one with IREF at 1.8e13 V,
-VBP at VDD and 0.23 A into VDD, and stayed there to code 63 (DNL 55.5 LSB). Rerun by hand in a
-copy of that run folder, the same sample swept cleanly once a bench diode held IREF above VSS.
+VBP at VDD and 0.23 A into VDD, and stayed there to code 63 (DNL 55.5 LSB). Rerun outside the sign-off,
+in a copy of that run folder, the same sample swept cleanly once a bench diode held IREF above VSS.
 The deck now has two bench diodes that hold IREF between VSS and VDD, as a pad's protection
-diodes would, and leak under 1e-13 A over the pin's range. With them, ``signoff sim
-signoff/idac6.toml static`` (nine corners and 40 samples at tt, at the commit that added them)
-gave a value in every run.
+diodes would, and leak under 1e-13 A over the pin's range. With them, the static bench gave a
+value in every one of its 49 runs (nine corners and 40 samples at tt) in ``bash .ci/run`` on a
+clean clone of 6023882, the commit that added them, and again on clean clones of f58f134 and
+7875422.
