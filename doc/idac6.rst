@@ -351,7 +351,8 @@ of the two edges against 50 ns.
      - 16.8, 24.9
      - -4.94, 2.70
 
-The down edge is the slower at every corner, and the worst is 8.25 ns at ss_cold. OUTP dips by 7
+The down edge is the slower at every corner, and the worst is 8.247 ns at ss_cold and
+ss_rc_fast alike. OUTP dips by 7
 to 12 LSB for a fraction of a nanosecond on both edges, as the MSB's pair hands over. The tail
 then decays with a time constant of 6.7 to 7.3 ns at tt, against 5.8 ns for the load with the
 OUTP net's capacitance; these runs do not show where the difference comes from.
