@@ -50,8 +50,8 @@ build/netlist/idac6.spice: $(filter-out xschem/idac6.sch,$(wildcard xschem/idac6
 
 # own stand-in for lvs on the ring cells, which hold no device
 rings: $(GDS) | setup
-	$(PYTHON) -m santile.checks.ring build/gds/guard_ring_ptap.gds guard_ring_ptap ptap VSS
-	$(PYTHON) -m santile.checks.ring build/gds/guard_ring_ntap.gds guard_ring_ntap ntap VDD
+	$(PYTHON) -m santile.rules.ring build/gds/guard_ring_ptap.gds guard_ring_ptap ptap VSS
+	$(PYTHON) -m santile.rules.ring build/gds/guard_ring_ntap.gds guard_ring_ntap ntap VDD
 
 # own latch-up and wide-metal spacing measurements on every built cell; every cell is
 # measured, and any failure fails the target

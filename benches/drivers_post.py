@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 import sys
+from functools import partial
 
 import post
 
 if __name__ == "__main__":
-    driver_edges = post.load("driver_edges")
-    sys.exit(post.main(sys.argv[1:], "drivers_post", "drivers.txt", driver_edges.figures, 3))
+    edges = post.load("measure.edges")
+    benches = post.load("idac6.benches")
+    figures = partial(edges.figures, bits=benches.BITS)
+    sys.exit(post.main(sys.argv[1:], "drivers_post", "drivers.txt", figures, 3))

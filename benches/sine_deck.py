@@ -6,7 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santile import sfdr  # noqa: E402
+from santile.idac6.benches import SINE  # noqa: E402
+from santile.measure import spectrum  # noqa: E402
 
 BITS = range(6)
 EDGE = 100e-12          # s, D rise and fall
@@ -43,8 +44,8 @@ def wrap(head, fields):
     return lines
 
 
-def deck(record=sfdr.RECORD):
-    sequence = sfdr.lead_codes(record) + sfdr.codes(record)
+def deck(record=SINE):
+    sequence = spectrum.lead_codes(record) + spectrum.codes(record)
     stop = record.stop + record.step
     lines = [f"* IDAC6 sine: SFDR and supply current over {record.samples} codes of a full-scale sine "
              f"at {record.rate / 1e6:g} MS/s",

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 import sys
+from functools import partial
 
 import post
 
 if __name__ == "__main__":
-    startup = post.load("startup")
-    sys.exit(post.main(sys.argv[1:], "startup_post", ".", startup.figures, 3))
+    startup = post.load("measure.startup")
+    benches = post.load("idac6.benches")
+    figures = partial(startup.figures, supply=benches.SUPPLY)
+    sys.exit(post.main(sys.argv[1:], "startup_post", ".", figures, 3))

@@ -9,8 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santile import idac6, systematic  # noqa: E402
-from santile.pages import literal, revision, table  # noqa: E402
+from santile import idac6  # noqa: E402
+from santile.idac6 import array_gradient  # noqa: E402
+from santile.measure.pages import literal, revision, table  # noqa: E402
 
 COMMAND = "python3 doc/array_gradient.py"
 PAGE = "doc/array_gradient.rst"
@@ -46,7 +47,7 @@ def farthest(pattern, threshold):
 def page(pattern, simulated, comparisons, made):
     out = []
     add = out.append
-    gradients = systematic.gradients()
+    gradients = array_gradient.gradients()
     source, cascode = idac6.SOURCE, idac6.CASCODE
     add("Systematic DNL and INL of the IDAC6 array\n"
         "=========================================\n")
@@ -64,13 +65,13 @@ def page(pattern, simulated, comparisons, made):
 
     add("Pattern\n-------\n")
     add(f"The drawn arrangement, top row first, with D for a dummy site. The site pitch is "
-        f"{systematic.PITCH[0]:g} um along x and {systematic.PITCH[1]:g} um along y, gate "
-        f"centre to gate centre of M1 in the drawn cell. tests/test_systematic.py draws the "
+        f"{array_gradient.PITCH[0]:g} um along x and {array_gradient.PITCH[1]:g} um along y, gate "
+        f"centre to gate centre of M1 in the drawn cell. tests/test_array_gradient.py draws the "
         f"array under KLayout and compares both the pattern and the pitch with these.\n")
     add(literal(pattern.render()))
     counts = pattern.counts()
     rows = []
-    for bit in [*systematic.check_weights(idac6.WEIGHTS)[0], systematic.REFERENCE]:
+    for bit in [*array_gradient.check_weights(idac6.WEIGHTS)[0], array_gradient.REFERENCE]:
         dx, dy = pattern.centroid_offset(bit)
         rows.append([bit, counts[bit], f"{dx + 0.0:+.3f}", f"{dy + 0.0:+.3f}"])
     add(table(["Bit", "Units", "Centroid x (um)", "Centroid y (um)"], rows))
@@ -98,7 +99,7 @@ def page(pattern, simulated, comparisons, made):
         "error is still listed below.\n")
     add("The placer's figure of a bit's error is first order: a unit's current falls by gm/ID "
         "times the rise of its threshold magnitude, so e_b = -gm/ID times the mean threshold "
-        "rise over the bit's sites (santile/systematic.py).\n")
+        "rise over the bit's sites (santile/array_gradient.py).\n")
 
     add("Gradients\n---------\n")
     add("Each gradient is a rise of |Vth| in V, with x and y in um from the array centre. The "
@@ -106,8 +107,8 @@ def page(pattern, simulated, comparisons, made):
         "active site is about 2 mV.\n")
     rows = []
     for name, threshold in gradients.items():
-        size = (f"s = {systematic.LINEAR * 1e3:g} mV/um" if name.startswith("linear")
-                else f"k = {systematic.BOWL:g} V/um\u00b2")
+        size = (f"s = {array_gradient.LINEAR * 1e3:g} mV/um" if name.startswith("linear")
+                else f"k = {array_gradient.BOWL:g} V/um\u00b2")
         rows.append([name, DEFINITIONS[name], size,
                      f"{farthest(pattern, threshold) * 1e3:.2f}"])
     add(table(["Gradient", "|Vth| rise", "Size", "Largest rise over the active sites (mV)"],
@@ -117,9 +118,9 @@ def page(pattern, simulated, comparisons, made):
     add("ngspice gives the same figures from the array's schematic netlist "
         "(the idac6_array subcircuit that xschem writes), in one operating point:\n")
     add(f"- A reference of kit devices with mm_ok=0, M1 and M2 of the unit's sizes, takes "
-        f"{systematic.UNIT_CURRENT * 1e6:g} uA into the cascode's drain, which is also M1's "
+        f"{array_gradient.UNIT_CURRENT * 1e6:g} uA into the cascode's drain, which is also M1's "
         f"gate (VBP). VBC is {idac6.VBC_OFFSET * 1e3:.0f} mV under VBP. The run is at "
-        f"VDD {systematic.TT.vdd:g} V, mos_tt and {systematic.TT.temp:g} C.\n"
+        f"VDD {array_gradient.TT.vdd:g} V, mos_tt and {array_gradient.TT.temp:g} C.\n"
         f"- The array is copied once without a gradient and once for each gradient and its "
         f"reverse. In each copy every bit's drain and REF's are held at VBP by their own "
         f"sources, so each unit copies the reference's operating point, and each bit's "
@@ -136,7 +137,7 @@ def page(pattern, simulated, comparisons, made):
         f"describes. The half sum is the even part, which that figure leaves out.\n"
         f"- The placer's figure uses gm/ID = {simulated.gm_over_id:.3f} /V of a unit's M1 "
         f"from the same operating point. Each unit copies the reference to "
-        f"{(simulated.baseline['B0'] / systematic.UNIT_CURRENT - 1) * 1e6:+.1f} ppm without a "
+        f"{(simulated.baseline['B0'] / array_gradient.UNIT_CURRENT - 1) * 1e6:+.1f} ppm without a "
         f"gradient.\n")
 
     add("Results\n-------\n")
@@ -157,7 +158,7 @@ def page(pattern, simulated, comparisons, made):
     add("Agreement\n---------\n")
     found = {item.name: item for item in comparisons}
     along_y = found["linear y"].even()
-    spread = [along_y[bit] for bit in systematic.check_weights(idac6.WEIGHTS)[0][1:]]
+    spread = [along_y[bit] for bit in array_gradient.check_weights(idac6.WEIGHTS)[0][1:]]
     add(f"The odd part of every bit lies under the placer's figure by "
         f"{(1 - 1 / (1 + simulated.cascode_loss)) * 100:.2f} %. That is the cascode's share: a "
         f"rise of the unit current lifts M1's drain by I / (gm + gmb + gds) of M2, so the "
@@ -177,20 +178,20 @@ def page(pattern, simulated, comparisons, made):
                      "same" if placer[0] == ngspice[0] else f"{ngspice[0]}, not {placer[0]}"])
     add(table(["Gradient", "ngspice worst DNL over the placer's, less one (%)", "Code"], rows))
     bowl = found["bowl"].placer
-    bits = {bit.name: bit for bit in bowl.bits if bit.name != systematic.REFERENCE}
+    bits = {bit.name: bit for bit in bowl.bits if bit.name != array_gradient.REFERENCE}
     farthest_bit = min(bits.values(), key=lambda bit: bit.error)
     if bowl.linearity.worst_dnl[0] == farthest_bit.units:
         add(f"Under the bowl every bit's error follows the mean squared distance of its units "
             f"from the centre. {farthest_bit.name}'s units lie farthest out on average, so its "
             f"current falls most and the worst DNL is at code {farthest_bit.units}, where "
             f"{farthest_bit.name} turns on.\n")
-    add("tests/test_systematic.py runs the same comparison and holds it to these limits:\n")
+    add("tests/test_array_gradient.py runs the same comparison and holds it to these limits:\n")
     add(f"- A bit's ngspice error may differ from the placer's by at most "
-        f"{systematic.BIT_SPREAD * 100:.0f} % of the placer's largest bit error.\n"
+        f"{array_gradient.BIT_SPREAD * 100:.0f} % of the placer's largest bit error.\n"
         f"- The placer's worst DNL over ngspice's, and the same for INL, must lie between "
-        f"{systematic.WORST_RATIO[0]:g} and {systematic.WORST_RATIO[1]:g}.\n"
+        f"{array_gradient.WORST_RATIO[0]:g} and {array_gradient.WORST_RATIO[1]:g}.\n"
         f"- The odd part may differ from the placer's figure by at most "
-        f"{systematic.ODD_SPREAD * 100:.0f} % of the placer's largest, bit by bit and at every "
+        f"{array_gradient.ODD_SPREAD * 100:.0f} % of the placer's largest, bit by bit and at every "
         f"code of DNL and INL.\n")
     add("The first two limits leave room for the even part. A factor of 2 in the placer's "
         "figure gives a ratio of 0.5 or 2 and a swapped sign a negative one, which the ratio "
@@ -226,8 +227,9 @@ def main():
     args = parser.parse_args()
 
     made = revision(PAGE)
-    pattern = systematic.pattern()
-    simulated, comparisons = systematic.compare(pattern, systematic.gradients(), Path(args.out))
+    pattern = array_gradient.pattern()
+    gradients = array_gradient.gradients()
+    simulated, comparisons = array_gradient.compare(pattern, gradients, Path(args.out))
     Path(args.page).write_text(page(pattern, simulated, comparisons, made))
     print(f"wrote {args.page}")
 

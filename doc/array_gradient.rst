@@ -8,7 +8,7 @@ The IDAC6 array holds the six binary-weighted bits B0 to B5 (1 to 32 unit cells)
 Pattern
 -------
 
-The drawn arrangement, top row first, with D for a dummy site. The site pitch is 3.89 um along x and 10 um along y, gate centre to gate centre of M1 in the drawn cell. tests/test_systematic.py draws the array under KLayout and compares both the pattern and the pitch with these.
+The drawn arrangement, top row first, with D for a dummy site. The site pitch is 3.89 um along x and 10 um along y, gate centre to gate centre of M1 in the drawn cell. tests/test_array_gradient.py draws the array under KLayout and compares both the pattern and the pitch with these.
 
 ::
 
@@ -56,7 +56,7 @@ Bit b of n_b units with relative current error e_b gives the transfer I(code) = 
 
 REF sets the bias of every unit, so its error scales every code alike. That is a gain error, which the endpoint line takes out, and REF does not enter DNL or INL. Its error is still listed below.
 
-The placer's figure of a bit's error is first order: a unit's current falls by gm/ID times the rise of its threshold magnitude, so e_b = -gm/ID times the mean threshold rise over the bit's sites (santile/systematic.py).
+The placer's figure of a bit's error is first order: a unit's current falls by gm/ID times the rise of its threshold magnitude, so e_b = -gm/ID times the mean threshold rise over the bit's sites (santile/idac6/array_gradient.py).
 
 Gradients
 ---------
@@ -172,7 +172,7 @@ bowl           -0.9                                               same
 
 Under the bowl every bit's error follows the mean squared distance of its units from the centre. B3's units lie farthest out on average, so its current falls most and the worst DNL is at code 8, where B3 turns on.
 
-tests/test_systematic.py runs the same comparison and holds it to these limits:
+tests/test_array_gradient.py runs the same comparison and holds it to these limits:
 
 - A bit's ngspice error may differ from the placer's by at most 15 % of the placer's largest bit error.
 - The placer's worst DNL over ngspice's, and the same for INL, must lie between 0.8 and 1.25.

@@ -75,7 +75,7 @@ IREF times R, with R from the kit's sheet resistance of 260 Ohm/sq at tt over th
 Margin against the knee of the output current
 ----------------------------------------------
 
-A second unit on the same VBP has its own VBC swept upward from the bias in steps of 0.5 mV. The knee is where its output current has fallen 2 % under its value at the bias, and the room to the knee is how far M1's source-drain voltage has then fallen. The margin says M1 reaches its saturation voltage after a fall of the margin. At tt the two agree within 10 mV (tests/test_biasing.py holds this). At some other corners they differ by more than 10 mV, which the table shows. Figures in mV, for the chosen resistor:
+A second unit on the same VBP has its own VBC swept upward from the bias in steps of 0.5 mV. The knee is where its output current has fallen 2 % under its value at the bias, and the room to the knee is how far M1's source-drain voltage has then fallen. The margin says M1 reaches its saturation voltage after a fall of the margin. At tt the two agree within 10 mV (tests/test_bias_study.py holds this). At some other corners they differ by more than 10 mV, which the table shows. Figures in mV, for the chosen resistor:
 
 ==========  =========  ================  ==========
 Corners     M1 margin  Room to the knee  Difference

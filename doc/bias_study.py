@@ -9,9 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santile import biasing, idac6, spice  # noqa: E402
-from santile.devices import MosSize, ResistorSize  # noqa: E402
-from santile.pages import revision, table  # noqa: E402
+from santile import idac6  # noqa: E402
+from santile.analysis import spice  # noqa: E402
+from santile.idac6 import bias_study  # noqa: E402
+from santile.layout.devices import MosSize, ResistorSize  # noqa: E402
+from santile.measure.pages import revision, table  # noqa: E402
 
 COMMAND = "python3 doc/bias_study.py"
 PAGE = ROOT / "doc" / "bias.rst"
@@ -19,9 +21,11 @@ DRAWN_AREA = "312.54"       # idac6_bias.area_um2 of the sign-off run named on t
 DRAWN_RUN = "``signoff run signoff/idac6.toml --only drc,lvs,pex`` at c53ef9d"
 
 # SEARCH
-RPPD = [biasing.Resistor(ResistorSize("rppd", 0.5, float(length))) for length in range(250, 352, 4)]
-RHIGH = [biasing.Resistor(ResistorSize("rhigh", 0.5, float(length))) for length in range(40, 82, 2)]
-REPLICA = [biasing.Replica(MosSize("pmos", width, length), ratio)
+RPPD = [bias_study.Resistor(ResistorSize("rppd", 0.5, float(length)))
+        for length in range(250, 352, 4)]
+RHIGH = [bias_study.Resistor(ResistorSize("rhigh", 0.5, float(length)))
+         for length in range(40, 82, 2)]
+REPLICA = [bias_study.Replica(MosSize("pmos", width, length), ratio)
            for ratio in (1, 2)
            for length in (0.3, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
            for width in (0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0)]
@@ -36,7 +40,7 @@ def mv(volts):
 
 
 def least(sweep, index):
-    return biasing.worst(sweep, index, lambda margins: margins.least)
+    return bias_study.worst(sweep, index, lambda margins: margins.least)
 
 
 def best(sweep, members, offset):
@@ -64,10 +68,10 @@ def main():
     corners = spice.read_corners()
     at = revision(PAGE.relative_to(ROOT))
 
-    drawn = biasing.Resistor(idac6.BIAS_RESISTOR)
-    r9 = biasing.Resistor(ResistorSize("rhigh", 0.5, R9_LENGTH))
+    drawn = bias_study.Resistor(idac6.BIAS_RESISTOR)
+    r9 = bias_study.Resistor(ResistorSize("rhigh", 0.5, R9_LENGTH))
     candidates = [member for _, members in FAMILIES for member in members] + [drawn, r9]
-    sweep = biasing.sweep(candidates, corners, folder / "corners", workers=args.workers)
+    sweep = bias_study.sweep(candidates, corners, folder / "corners", workers=args.workers)
 
     chosen, offset = [], 0
     for _, members in FAMILIES:
@@ -75,23 +79,24 @@ def main():
         offset += len(members)
     drawn_index, r9_index = len(candidates) - 2, len(candidates) - 1
     finalists = [*chosen, drawn_index]
-    samples = biasing.monte_carlo([candidates[index] for index in finalists], folder / "mismatch")
+    samples = bias_study.monte_carlo([candidates[index] for index in finalists],
+                                     folder / "mismatch")
     tt = next(condition for condition in sweep if "tt" in condition.names)
-    knees = {condition: biasing.knee_check(drawn, condition, folder / f"knee_{condition.name}")
+    knees = {condition: bias_study.knee_check(drawn, condition, folder / f"knee_{condition.name}")
              for condition in sweep}
     seconds = time.time() - start
 
     # HAND CALCULATION OF VBC
     size = idac6.BIAS_RESISTOR
     width = size.w + 0.006
-    hand = (260.0 * biasing.effective_length(size) / width + 2 * 35.0 / size.w) * 1e-6
+    hand = (260.0 * bias_study.effective_length(size) / width + 2 * 35.0 / size.w) * 1e-6
     simulated = sweep[tt][drawn_index].offset
 
     names = ["rhigh", "rppd", "replica", "rppd as drawn"]
     summary = []
     for label, index, mismatch in zip(names, finalists, samples):
-        m1, m1_at = biasing.worst(sweep, index, lambda margins: margins.m1)
-        m2, m2_at = biasing.worst(sweep, index, lambda margins: margins.m2)
+        m1, m1_at = bias_study.worst(sweep, index, lambda margins: margins.m1)
+        m2, m2_at = bias_study.worst(sweep, index, lambda margins: margins.m2)
         current = max(results[index].current for results in sweep.values())
         summary.append([label, candidates[index].describe(), f"{mv(m1)} ({m1_at.name})",
                         f"{mv(m2)} ({m2_at.name})", f"{mv(mismatch[0])} / {mv(mismatch[1])}",
@@ -144,7 +149,7 @@ def main():
         "-------",
         "",
         "Least margins (mV) over the corners, and the least of 40 mismatch samples at tt "
-        f"(seed {biasing.SEED}, every kit device and resistor with the kit's mismatch), the "
+        f"(seed {bias_study.SEED}, every kit device and resistor with the kit's mismatch), the "
         "largest bias current beyond IREF over the corners, and the area of the devices' "
         "bodies:",
         "",
@@ -188,11 +193,11 @@ def main():
         "----------------------------------------------",
         "",
         "A second unit on the same VBP has its own VBC swept upward from the bias in steps of "
-        f"{biasing.SWEEP_STEP * 1000:g} mV. The knee is where its output current has fallen "
-        f"{biasing.COMPRESSION * 100:g} % under its value at the bias, and the room to the knee "
+        f"{bias_study.SWEEP_STEP * 1000:g} mV. The knee is where its output current has fallen "
+        f"{bias_study.COMPRESSION * 100:g} % under its value at the bias, and the room to the knee "
         "is how far M1's source-drain voltage has then fallen. The margin says M1 reaches its "
         "saturation voltage after a fall of the margin. At tt the two agree within 10 mV "
-        "(tests/test_biasing.py holds this). At some other corners they differ by more than "
+        "(tests/test_bias_study.py holds this). At some other corners they differ by more than "
         "10 mV, which the table shows. Figures in mV, for the chosen resistor:",
         "",
         table(["Corners", "M1 margin", "Room to the knee", "Difference"], knee_rows),

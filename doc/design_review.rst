@@ -95,7 +95,7 @@ R8 were found on the first landed layout.
        of M2. Open and shorted elements are coded as their limits. Two-point
        steps are 5 mV or less, and operating points are taken in circuit with
        the switch in place.
-     - santile/expressions.py codes every row of "Generalized Gain and
+     - santile/analysis/expressions.py codes every row of "Generalized Gain and
        Impedance Expressions for Single-Transistor Amplifiers", with each
        open or shorted combination it accepts as its own form (the others
        are refused by name), and
@@ -214,7 +214,7 @@ R8 were found on the first landed layout.
        NWell inside a ptap ring. The lone ring cells left the sign-off
        library and keep their own check.
      - lvs and drc of the five ringed cells in signoff, the four ring faults
-       above, and ``make rings`` (santile/checks/ring.py) on the lone ring
+       above, and ``make rings`` (santile/rules/ring.py) on the lone ring
        cells, which CI runs before the sign-off.
 
    * - R9. A resistor bias loses the headroom margin, and the rout row

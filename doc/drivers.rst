@@ -97,7 +97,7 @@ held at 0.16 V, the mid-scale output where the carry happens. Each D<k> rises an
 with 100 ps edges, one bit at a time, 2 ns apart. A replica of one unit switch a side, driven
 by E-sources at the bit's gate and X voltages, gives the pair's channel current (scaled by
 2^k) and the switch's threshold, which the renumbered devices of the extracted cell cannot.
-benches/drivers_post.py (santile/driver_edges.py) reads the waveforms and prints, for every
+benches/drivers_post.py (santile/measure/edges.py) reads the waveforms and prints, for every
 bit and edge, the figures below.
 
 .. list-table::

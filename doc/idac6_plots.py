@@ -14,7 +14,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santile import datasheet, settle, sfdr, static_dac  # noqa: E402
+from santile.idac6.benches import BITS, CARRY, SINE  # noqa: E402
+from santile.measure import datasheet, settle, spectrum, static  # noqa: E402
 
 OUT = ROOT / "doc" / "idac6"
 SAMPLES = 40
@@ -43,9 +44,9 @@ def linearity_axis(axis, dnl, inl, title):
 def transfer(folder, out):
     """OUTP and OUTN against code, and the DNL and INL of OUTP, at tt."""
     path = folder / "tt" / "static.txt"
-    table = static_dac.read_sweep(path)
-    lsb, dnl, inl = static_dac.linearity(table["ioutp"], path)
-    codes = np.arange(static_dac.CODES)
+    table = static.read_sweep(path, BITS)
+    lsb, dnl, inl = static.linearity(table["ioutp"], path)
+    codes = np.arange(2 ** BITS)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     top.plot(codes, table["ioutp"] * 1e6, ".-", label="OUTP")
@@ -64,13 +65,13 @@ def samples(folder, out):
     worst = {}
     for sample in range(1, SAMPLES + 1):
         path = folder / f"tt_sample_{sample}" / "static.txt"
-        worst[sample] = static_dac.figures(path)
+        worst[sample] = static.figures(path, BITS)
     numbers = sorted(worst)
     dnls = [worst[sample]["dnl_max_lsb"] for sample in numbers]
     inls = [worst[sample]["inl_max_lsb"] for sample in numbers]
     chosen = numbers[int(np.argmax(dnls))]
     path = folder / f"tt_sample_{chosen}" / "static.txt"
-    _, dnl, inl = static_dac.linearity(static_dac.read_sweep(path)["ioutp"], path)
+    _, dnl, inl = static.linearity(static.read_sweep(path, BITS)["ioutp"], path)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0))
     top.bar(np.array(numbers) - 0.2, dnls, width=0.4, label="abs(DNL), worst code")
@@ -89,10 +90,10 @@ def samples(folder, out):
 def settling(folder, out, corner):
     """OUTP on both edges of the mid-scale carry, with the 0.5 LSB band round its final value."""
     path = folder / corner / "settle.txt"
-    found = settle.figures(path)
-    table = settle.read_table(path)
+    found = settle.figures(path, CARRY)
+    table = settle.read_table(path, CARRY)
     time, outp = table["time"], table["outp"]
-    edges = settle.d_edges(table)
+    edges = settle.d_edges(table, CARRY)
     ends = {"up": edges["down"] - settle.GUARD, "down": time[-1]}
 
     figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.6), sharey=True)
@@ -102,10 +103,10 @@ def settling(folder, out, corner):
         inside = (time >= at - 2e-9) & (time <= at + 30e-9)
         axis.plot((time[inside] - at) * 1e9, outp[inside] * 1e3)
         for side in (-1, 1):
-            axis.axhline((final + side * settle.BAND) * 1e3, color="red", linestyle="--",
+            axis.axhline((final + side * CARRY.band) * 1e3, color="red", linestyle="--",
                          linewidth=0.8)
         axis.axvline(found[f"settle_ns_{edge}"], color="gray", linestyle=":")
-        code = settle.CODES[edge]
+        code = CARRY.codes[edge]
         axis.set_title(f"{'31 to 32' if edge == 'up' else '32 to 31'}: "
                        f"{found[f'settle_ns_{edge}']:.2f} ns to code {code}")
         axis.set_xlabel("time after the D edge (ns)")
@@ -116,14 +117,14 @@ def settling(folder, out, corner):
 
 
 # SPECTRUM
-def spectrum(folder, out):
+def sine_spectrum(folder, out):
     """Amplitude of OUTP's bins over 0 to 10 MHz at tt, relative to the fundamental."""
     path = folder / "tt" / "sine.txt"
-    found = sfdr.figures(path)
-    table = sfdr.read_table(path)
-    record = sfdr.RECORD
-    frequency, amplitude = sfdr.spectrum(sfdr.resample(table["time"], table["outp"], record),
-                                         record)
+    record = SINE
+    found = spectrum.figures(path, record)
+    table = spectrum.read_table(path)
+    samples = spectrum.resample(table["time"], table["outp"], record)
+    frequency, amplitude = spectrum.spectrum(samples, record)
     relative = 20 * np.log10(np.maximum(amplitude, 1e-12) / amplitude[record.cycles])
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
@@ -153,7 +154,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     if options.values:
         table = datasheet.rows_table(datasheet.limits(CONFIG),
-                                     [(Path(path), run) for path, run in options.values])
+                                     [(Path(path), run) for path, run in options.values],
+                                     datasheet.corners(CONFIG), "doc/idac6_plots.py")
         options.out.mkdir(parents=True, exist_ok=True)
         (options.out / "rows.rst").write_text(table)
         print(f"wrote {options.out / 'rows.rst'}")
@@ -161,7 +163,7 @@ def main(arguments=None):
     transfer(static, options.out)
     samples(static, options.out)
     settling(options.settle or options.spec / "settle", options.out, options.corner)
-    spectrum(options.sine or options.spec / "sine", options.out)
+    sine_spectrum(options.sine or options.spec / "sine", options.out)
     return 0
 
 

@@ -8,8 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santile import gradient, place  # noqa: E402
-from santile.pages import literal, revision, table  # noqa: E402
+from santile.analysis import gradient  # noqa: E402
+from santile.layout import place  # noqa: E402
+from santile.measure.pages import literal, revision, table  # noqa: E402
 
 COMMAND = "python3 doc/placement.py"
 PAGE = "doc/placement.rst"
@@ -30,7 +31,7 @@ def page(primitives, checked, made):
     add("Placement of the matched primitives\n===================================\n")
     add(f".. Written by doc/placement.py; change the script and run it again, not this page.\n")
     add("The matched primitives are built from equal unit devices, and the placer "
-        "(santile/place.py) decides which unit goes on which site of a regular grid. Two "
+        "(santile/layout/place.py) decides which unit goes on which site of a regular grid. Two "
         "arrangements are used:\n")
     add("- An interdigitated row is a palindrome, so the centroid of every device lies on the "
         "row centre. Within each half the units are spread evenly, and the half is itself "

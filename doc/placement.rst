@@ -3,7 +3,7 @@ Placement of the matched primitives
 
 .. Written by doc/placement.py; change the script and run it again, not this page.
 
-The matched primitives are built from equal unit devices, and the placer (santile/place.py) decides which unit goes on which site of a regular grid. Two arrangements are used:
+The matched primitives are built from equal unit devices, and the placer (santile/layout/place.py) decides which unit goes on which site of a regular grid. Two arrangements are used:
 
 - An interdigitated row is a palindrome, so the centroid of every device lies on the row centre. Within each half the units are spread evenly, and the half is itself mirrored where its counts allow (ABBAABBA). A dummy closes each end of the row.
 - A common-centroid array fills point-symmetric pairs of sites, so a device with an even count has its centroid exactly on the array centre. Each device's pairs are spread over the distances from the centre in proportion to its count. Dummies are placed at the row ends or as a ring around the array.

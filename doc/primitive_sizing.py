@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santile import matching, sizing, spice  # noqa: E402
-from santile.pages import revision, table  # noqa: E402
+from santile.analysis import matching, sizing, spice  # noqa: E402
+from santile.measure.pages import revision, table  # noqa: E402
 
 COMMAND = "python3 doc/primitive_sizing.py"
 DESCRIPTION = "Sizes the matching primitives for least area and writes their page."

@@ -1,9 +1,9 @@
 Matching primitives
 ===================
 
-The matching primitives are drawn by santile/primitives.py from equal unit devices of the
-kit's SG13_dev PCells. The placer (santile/place.py) decides which unit sits on which site,
-and the router (santile/route.py) joins them. Each primitive is a function of its unit sizes
+The matching primitives are drawn by santile/layout/primitives.py from equal unit devices of the
+kit's SG13_dev PCells. The placer (santile/layout/place.py) decides which unit sits on which site,
+and the router (santile/layout/route.py) joins them. Each primitive is a function of its unit sizes
 that returns a cell with labelled pins, and each has an xschem schematic and symbol drawn apart
 from the layout code. The signed-off instances are cells of the idac6 sign-off library.
 

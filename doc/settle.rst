@@ -44,7 +44,7 @@ step, below).
 Post
 ----
 
-benches/settle_post.py (santile/settle.py) reads settle.txt. Each edge's time is the instant
+benches/settle_post.py (santile/measure/settle.py) reads settle.txt. Each edge's time is the instant
 at which D5 crosses VDD/2, and its record runs to 1 ns before the next edge, or to the end.
 OUTP's final value is its value at the end of that record, and OUTP must move by at most 0.1 LSB
 over the last 10 ns of it (the hold).

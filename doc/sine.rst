@@ -10,7 +10,7 @@ the stretch sfdr row asks for at least 45 dBc.
 Bench
 -----
 
-benches/sine.sp is typed out by benches/sine_deck.py from the record held in santile/sfdr.py,
+benches/sine.sp is typed out by benches/sine_deck.py from the record held in santile/idac6/benches.py,
 so the deck and the post share one set of numbers. Run ``python3 benches/sine_deck.py`` from
 the repository's root after changing either.
 
@@ -54,7 +54,7 @@ a whole extra record would double it. Both reach the same SFDR within 0.001 dB (
 Post
 ----
 
-benches/sine_post.py (santile/sfdr.py) reads the table that the deck writes and works on OUTP,
+benches/sine_post.py (santile/measure/spectrum.py) reads the table that the deck writes and works on OUTP,
 the voltage on the load.
 
 - OUTP is resampled over the record (1 us to 13.8 us) at uniform steps of 10 ps, linear between
@@ -267,7 +267,7 @@ glitches with room.
 Synthetic comparisons
 ---------------------
 
-Each is a test in tests/test_sfdr.py.
+Each is a test in tests/test_spectrum.py.
 
 - A sine with a second harmonic at -50 dBc, on an uneven time grid like the simulator's, reads
   50.00 dBc (within 0.01 dB), with the spur at 2.03125 MHz.

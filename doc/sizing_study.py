@@ -10,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santile import sizing, spice  # noqa: E402
-from santile.pages import revision, table  # noqa: E402
+from santile.analysis import sizing, spice  # noqa: E402
+from santile.measure.pages import revision, table  # noqa: E402
 
 COMMAND = "python3 doc/sizing_study.py"
 FAULT_LENGTH = 0.13

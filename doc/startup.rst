@@ -49,7 +49,7 @@ runs to 8.2 us, which measures a start-up of up to 6 us ahead of the 1 us hold d
 Post
 ----
 
-benches/startup_post.py (santile/startup.py) reads the three waveform tables and prints these
+benches/startup_post.py (santile/measure/startup.py) reads the three waveform tables and prints these
 figures for each case, with the case's name appended, and then the worst over the cases.
 
 .. list-table::

@@ -62,7 +62,7 @@ margin, or forces L2 so short that Rout falls under 250 MOhm at slow and at ss, 
 Output resistance is the resistance looking into the drain of M2 with R_S the output
 resistance of M1, R_G = 0 and R_F open, from the table "Expressions for MOS Transistors"
 in "Generalized Gain and Impedance Expressions for Single-Transistor Amplifiers"
-(santile/expressions.py). The drain and source junctions to the well are added as
+(santile/analysis/expressions.py). The drain and source junctions to the well are added as
 conductances at S and X. On the first cell (M1 1.2 by 2.5 um, M2 2.4 by 2.0 um) at ff,
 1.08 V, 125 C, the drain junction of M2 carried a quarter of the output conductance, and the
 expression of the channel alone read 1370 MOhm against 997 MOhm from .ac, and 1010 MOhm
@@ -105,7 +105,7 @@ signoff/idac6.toml`` as ``bash .ci/run`` ran it on a clean clone of 203e3c9.
 The unit sigma is compared once with a second simulation: 400 Monte Carlo samples of M1
 alone at 1 uA and tt, with the kit's mismatch models and seed 11, give 1.07 % against
 1.14 % by hand in the study's run named on doc/sizing_study.rst
-(santile.sizing.monte_carlo_sigma, run by the study and by
+(santile.analysis.sizing.monte_carlo_sigma, run by the study and by
 tests/test_sizing.py, which holds the two within 15 %).
 
 Minimum-length cascode

@@ -8,9 +8,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from santile import kit as kits  # noqa: E402
-from santile.draw import Drawer  # noqa: E402
-from santile import primitives, rings  # noqa: E402
 from santile.idac6 import array, bias, drivers, macro, switches  # noqa: E402
+from santile.layout import primitives, rings  # noqa: E402
+from santile.layout.draw import Drawer  # noqa: E402
 
 RING_INSIDE = (8.0, 4.0)       # inside of the signed-off ring instances, um
 

@@ -8,3 +8,7 @@ class KitError(SantileError):
 
 class ParameterError(SantileError, ValueError):
     pass
+
+
+class SimulationError(SantileError):
+    pass

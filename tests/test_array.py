@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 from schematics import generator, symbol_pins, wired
 
-from santile import idac6, place
+from santile import idac6
+from santile.layout import place
 
 ROOT = Path(__file__).resolve().parent.parent
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
@@ -26,9 +27,10 @@ def klayout(tmp_path, script):
 
 BATCH = """import json, sys
 sys.path.insert(0, {root!r})
-from santile import guard_ring, idac6, kit as kits, primitives
-from santile.draw import Drawer
+from santile import idac6, kit as kits
 from santile.geometry import to_um
+from santile.layout import primitives, rings
+from santile.layout.draw import Drawer
 
 kit = kits.load("ihp-sg13g2")
 for case, (rows, columns, weights) in json.loads({cases!r}).items():
@@ -37,7 +39,7 @@ for case, (rows, columns, weights) in json.loads({cases!r}).items():
     try:
         _, info = primitives.unit_array(drawer, "array", rows, columns, weights,
                                         idac6.SOURCE, idac6.CASCODE)
-        ring = guard_ring.plan_ring(kit, "ntap", info["routed"]["core"])
+        ring = rings.plan_ring(kit, "ntap", info["routed"]["core"])
         fact.update(passed=True, inside=[round(to_um(ring.bars[3].left - ring.bars[2].right), 3),
                                          round(to_um(ring.bars[1].bottom - ring.bars[0].top), 3)],
                     counts=info["pattern"].counts(),
@@ -155,9 +157,10 @@ def test_bad_array_in_a_build_writes_no_file(tmp_path):
     out = tmp_path / "out"
     script = f"""import sys
 sys.path.insert(0, {str(ROOT)!r})
+from santile import idac6
 import santile.build as build
-from santile import idac6, primitives, rings
 from santile.idac6 import array as sources
+from santile.layout import primitives, rings
 
 
 def cells(drawer):

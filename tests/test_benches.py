@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 
 from santile import kit as kits
-from santile import spice
-from santile.primitives import PAIR_UNIT
+from santile.analysis import spice
+from santile.layout.primitives import PAIR_UNIT
 
 ROOT = Path(__file__).resolve().parent.parent
 

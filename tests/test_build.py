@@ -14,10 +14,11 @@ def build(tmp_path, lines):
     script = tmp_path / "script.py"
     script.write_text(f"""import sys
 sys.path.insert(0, {str(ROOT)!r})
+from santile import idac6
 import santile.build as build
-from santile import idac6, rings
 from santile.idac6 import array
-from santile.devices import MosSize
+from santile.layout import rings
+from santile.layout.devices import MosSize
 
 
 def cells(drawer):
@@ -44,7 +45,7 @@ def test_sound_cells_are_written(tmp_path):
 
 
 def test_nmos_is_placed(tmp_path):
-    result = build(tmp_path, ["from santile.devices import place_mos",
+    result = build(tmp_path, ["from santile.layout.devices import place_mos",
                               "cell = drawer.layout.create_cell('pair')",
                               "device = place_mos(drawer, cell, MosSize('nmos', 1.0, 0.5), 0, 0)",
                               "print('SOURCE', device.source.top, 'DRAIN', device.drain.top)",

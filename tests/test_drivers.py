@@ -1,8 +1,8 @@
 import pytest
 
-from santile.devices import check_mos
 from santile.errors import ParameterError
 from santile.idac6 import DRIVER_FINGER, DRIVER_WIRING, drivers
+from santile.layout.devices import check_mos
 
 
 # FINGERS

@@ -6,11 +6,12 @@ from fractions import Fraction
 import numpy
 import pytest
 
-from santile import expressions
+from santile.analysis import expressions
 from santile.errors import ParameterError
-from santile.expressions import (OPEN, base_resistance, cb_gain, cc_gain, cd_gain, ce_gain, cg_gain,
-                                 collector_resistance, cs_gain, drain_resistance,
-                                 emitter_resistance, gate_resistance, source_resistance)
+from santile.analysis.expressions import (OPEN, base_resistance, cb_gain, cc_gain, cd_gain,
+                                          ce_gain, cg_gain, collector_resistance, cs_gain,
+                                          drain_resistance, emitter_resistance, gate_resistance,
+                                          source_resistance)
 
 SEED = 20240611
 DRAWS = 30

@@ -10,7 +10,7 @@ from schematics import wired
 
 from santile import idac6
 from santile.geometry import to_dbu
-from santile.rules.layout import load_cell, region
+from santile.rules.loader import load_cell, region
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -2,9 +2,9 @@ import re
 
 import pytest
 
-from santile import gradient
+from santile.analysis import gradient
 from santile.errors import ParameterError
-from santile.place import Pattern
+from santile.layout.place import Pattern
 
 PATTERNS = gradient.patterns()
 INTERDIGITATED = PATTERNS["interdigitated"]

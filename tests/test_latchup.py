@@ -11,7 +11,7 @@ from copies import patched_copy
 from santile import kit as kits
 from santile.errors import KitError
 from santile.rules.latchup import check_latchup, main, worst
-from santile.rules.layout import LayoutError
+from santile.rules.loader import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -89,8 +89,8 @@ def drawn(tmp_path_factory):
     script.write_text(f"""import sys, json
 sys.path.insert(0, {str(ROOT)!r})
 from santile import kit as kits
-from santile.draw import Drawer
 from santile.idac6 import array, bias, drivers, macro, switches
+from santile.layout.draw import Drawer
 try:
     drawer = Drawer(kits.load())
     cell, info = macro.macro_cell(drawer, array.array_cell(drawer), switches.switches_cell(drawer),

@@ -4,11 +4,11 @@ from dataclasses import replace
 
 import pytest
 
-from santile import matching, sizing, spice
-from santile.devices import MosSize
+from santile.analysis import matching, sizing, spice
+from santile.analysis.matching import Candidate
+from santile.analysis.spice import OperatingPoint, SimulationError
 from santile.errors import ParameterError
-from santile.matching import Candidate
-from santile.spice import OperatingPoint, SimulationError
+from santile.layout.devices import MosSize
 
 PMOS = sizing.Mismatch(vt=0.0022, beta=0.0033, w=0.004, l=0.002)
 NMOS = sizing.Mismatch(vt=0.0039, beta=0.005, w=0.004, l=0.002)

@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from santile import pages
+from santile.measure import pages
 
 
 def test_table_by_hand():

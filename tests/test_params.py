@@ -2,10 +2,10 @@ import math
 
 import pytest
 
-from santile.devices import MosSize, check_mos
 from santile.errors import ParameterError
 from santile.geometry import Box, contact_row, to_dbu
-from santile.guard_ring import plan_ring, ring_clearance
+from santile.layout.devices import MosSize, check_mos
+from santile.layout.rings import plan_ring, ring_clearance
 
 GOOD = {"kind": "nmos", "w": 1.0, "l": 0.5, "ng": 1}
 AROUND = Box(0, 0, 2000, 1000)

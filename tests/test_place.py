@@ -2,9 +2,9 @@ import math
 
 import pytest
 
-from santile import place
 from santile.errors import ParameterError
-from santile.place import DUMMY, Pattern
+from santile.layout import place
+from santile.layout.place import DUMMY, Pattern
 
 DAC = {"b0": 1, "b1": 2, "b2": 4, "b3": 8, "b4": 16, "b5": 32, "ref": 1}
 

@@ -15,9 +15,10 @@ def run(tmp_path, body):
     script = tmp_path / "script.py"
     script.write_text(f"""import json, sys
 sys.path.insert(0, {str(ROOT)!r})
-from santile import kit as kits, place, primitives
-from santile.devices import MosSize
-from santile.draw import Drawer
+from santile import kit as kits
+from santile.layout import place, primitives
+from santile.layout.devices import MosSize
+from santile.layout.draw import Drawer
 
 def centre(box):
     return [(box.left + box.right) / 2, (box.bottom + box.top) / 2]
@@ -114,7 +115,7 @@ def pitch(facts, axis):
 
 def test_gradient_figures_use_the_drawn_pitch(tmp_path):
     import importlib.util
-    from santile import gradient
+    from santile.analysis import gradient
 
     spec = importlib.util.spec_from_file_location("placement", ROOT / "doc" / "placement.py")
     page = importlib.util.module_from_spec(spec)

@@ -2,8 +2,8 @@ import klayout.db as db
 import pytest
 
 from santile import kit as kits
-from santile.checks.ring import check_ring, main
 from santile.errors import KitError
+from santile.rules.ring import check_ring, main
 
 OUTER = db.Box(0, 0, 3000, 3000)
 INNER = db.Box(780, 780, 2220, 2220)

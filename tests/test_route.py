@@ -1,8 +1,8 @@
 import pytest
 
-from santile import route
-from santile.draw import Drawer
 from santile.errors import ParameterError
+from santile.layout import route
+from santile.layout.draw import Drawer
 
 
 @pytest.fixture(scope="module")

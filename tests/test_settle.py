@@ -9,8 +9,10 @@ import numpy as np
 import pytest
 
 from santile import kit as kits
-from santile import settle, spice
-from santile.spice import SimulationError
+from santile.analysis import spice
+from santile.errors import SimulationError
+from santile.idac6.benches import CARRY
+from santile.measure import settle
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "settle.sp"
@@ -96,12 +98,12 @@ def write(path, columns=None, drop=(), end=END):
 
 def figures(tmp_path, **options):
     end = options.pop("end", END)
-    return settle.figures(write(tmp_path / "settle.txt", waves(**options), end=end))
+    return settle.figures(write(tmp_path / "settle.txt", waves(**options), end=end), CARRY)
 
 
 def glitch(step, span):
     """Charge in fC into the load of a linear step over span, beyond an ideal step."""
-    resistance, capacitance = settle.LOAD
+    resistance, capacitance = CARRY.load
     return (capacitance * step - step * span / 2 / resistance) * 1e15
 
 
@@ -170,7 +172,7 @@ def test_a_glitch_sets_the_peak_and_the_charge(tmp_path):
     assert values["peak_mv_up"] == pytest.approx(-45 - HIGH / MV + LOW / MV
                                                  + 5 * 0.2e-9 / RISE, abs=1e-6)
     # the triangle of 45 mV and 0.4 ns, 9 pV s, takes 1.8 fC more from the load
-    expected = glitch(5 * MV, RISE) - 45 * MV * 0.4e-9 / 2 / settle.LOAD[0] * 1e15
+    expected = glitch(5 * MV, RISE) - 45 * MV * 0.4e-9 / 2 / CARRY.load[0] * 1e15
     assert values["glitch_fc_up"] == pytest.approx(expected, abs=1e-6)
     assert values["settle_ns_up"] == pytest.approx(RISE / 2 * 1e9, abs=1e-6)
 
@@ -296,15 +298,15 @@ def test_a_record_that_starts_at_the_first_edge_is_an_error(tmp_path):
     kept = [line for line in lines[1:] if float(line.split()[0]) > 1.25e-9]
     path.write_text("\n".join([lines[0], *kept]) + "\n")
     with pytest.raises(SimulationError, match="the record starts 0.75 ns before the first D edge"):
-        settle.figures(path)
+        settle.figures(path, CARRY)
 
 
 def test_a_missing_gate_crossing_is_an_error(tmp_path):
     columns = waves()
     columns["v(xdac.gn5)"] = [(0, 0)]
     columns["v(xdac.gp5)"] = [(0, VDD)]
-    with pytest.raises(SimulationError, match="the up edge: GP5 and GN5 do not cross"):
-        settle.figures(write(tmp_path / "settle.txt", columns))
+    with pytest.raises(SimulationError, match="the up edge: xdac.gp5 and xdac.gn5 do not cross"):
+        settle.figures(write(tmp_path / "settle.txt", columns), CARRY)
 
 
 @pytest.mark.parametrize("skew, passes", [(9e-12, True), (11e-12, False)])
@@ -327,7 +329,7 @@ def test_the_carry_in_the_wrong_order_is_an_error(tmp_path):
     columns = waves()
     columns["v(d5)"] = [(t, VDD - v) for t, v in columns["v(d5)"]]
     with pytest.raises(SimulationError, match="D5 crosses VDD/2 2 times, where the bench raises"):
-        settle.figures(write(tmp_path / "settle.txt", columns))
+        settle.figures(write(tmp_path / "settle.txt", columns), CARRY)
 
 
 def garble(path, line, change):
@@ -345,12 +347,12 @@ def test_a_broken_row_is_an_error(tmp_path, change, message):
     path = write(tmp_path / "settle.txt")
     garble(path, 300, change)
     with pytest.raises(SimulationError, match=message):
-        settle.figures(path)
+        settle.figures(path, CARRY)
 
 
 def test_a_missing_file_is_an_error(tmp_path):
     with pytest.raises(SimulationError, match="cannot read the settle waveforms"):
-        settle.figures(tmp_path / "settle.txt")
+        settle.figures(tmp_path / "settle.txt", CARRY)
 
 
 @pytest.mark.parametrize("column", ["v(outp)", "v(xdac.gn5)", "v(d4)"])
@@ -358,14 +360,14 @@ def test_a_missing_column_is_an_error(tmp_path, column):
     path = write(tmp_path / "settle.txt", drop=(column,))
     bare = column[2:-1]
     with pytest.raises(SimulationError, match=f"no column {bare}"):
-        settle.figures(path)
+        settle.figures(path, CARRY)
 
 
 def test_an_empty_file_is_an_error(tmp_path):
     path = tmp_path / "settle.txt"
     path.write_text("")
     with pytest.raises(SimulationError, match="holds no header and rows"):
-        settle.figures(path)
+        settle.figures(path, CARRY)
 
 
 # COMMAND
@@ -434,8 +436,8 @@ def test_figures_agree_with_a_hand_calculation_on_the_bench(tmp_path):
     # 1 pF times 5 mV, 5 fC, less than an ideal step on the way up and as much more on the way
     # down. The gates follow D5 and its complement through 100 ps, so they cross at VDD/2.
     run_deck(tmp_path, stand_in())
-    values = settle.figures(tmp_path / "settle.txt")
-    resistance, capacitance = settle.LOAD
+    values = settle.figures(tmp_path / "settle.txt", CARRY)
+    resistance, capacitance = CARRY.load
     tau = resistance * (capacitance + PIN)
     hand = tau * math.log(5 / 2.5) * 1e9
     assert 6.9 < hand < 7.0
@@ -450,4 +452,4 @@ def test_figures_agree_with_a_hand_calculation_on_the_bench(tmp_path):
 def test_a_macro_that_ignores_the_code_fails_on_the_bench(tmp_path):
     run_deck(tmp_path, stand_in("31u"))
     with pytest.raises(SimulationError, match="the up edge: OUTP steps 0.000 LSB"):
-        settle.figures(tmp_path / "settle.txt")
+        settle.figures(tmp_path / "settle.txt", CARRY)

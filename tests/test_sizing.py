@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from santile import idac6, sizing, spice
-from santile.devices import MosSize
+from santile import idac6
+from santile.analysis import sizing, spice
+from santile.analysis.sizing import Figures, Outcome, Rules, Unit
+from santile.analysis.spice import OperatingPoint
 from santile.errors import ParameterError
-from santile.sizing import Figures, Outcome, Rules, Unit
-from santile.spice import OperatingPoint
+from santile.layout.devices import MosSize
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = Rules(rout=250e6)

@@ -1,9 +1,9 @@
 import pytest
 
-from santile import spice
+from santile.analysis import spice
+from santile.analysis.spice import Point, SimulationError
 from santile.errors import KitError, ParameterError
 from santile.kit import Kit
-from santile.spice import Point, SimulationError
 
 TT = Point(("tt",), "tt", 1.2, 27.0)
 PMOS = {"xm1": "pmos"}

@@ -9,8 +9,10 @@ import numpy as np
 import pytest
 
 from santile import kit as kits
-from santile import spice, startup
-from santile.spice import SimulationError
+from santile.analysis import spice
+from santile.errors import SimulationError
+from santile.idac6.benches import SUPPLY
+from santile.measure import startup
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "startup.sp"
@@ -78,7 +80,7 @@ def entry_ns(final=FINAL, rise=RISE):
 
 # FIGURES
 def test_nominal_cases(tmp_path):
-    values = startup.figures(write_all(tmp_path))
+    values = startup.figures(write_all(tmp_path), SUPPLY)
     for name in startup.CASES:
         assert values[f"startup_ns_{name}"] == pytest.approx(entry_ns(), abs=1e-3)
         assert values[f"final_ua_{name}"] == pytest.approx(FINAL, abs=1e-6)
@@ -95,7 +97,7 @@ def test_a_late_bump_just_inside_and_just_outside_the_band(tmp_path, height, cou
     # a triangle 0.4 us wide on the held current peaks at 4 us
     bump = [(3.8e-6, FINAL), (4.0e-6, FINAL + height), (4.2e-6, FINAL)]
     write_all(tmp_path, vdd_first=case(outp=bump))
-    values = startup.figures(tmp_path)
+    values = startup.figures(tmp_path, SUPPLY)
     back = 4.0e-6 + 0.2e-6 * (height - 1) / height
     expected = (back - START) * 1e9 if counted else entry_ns()
     assert values["startup_ns_vdd_first"] == pytest.approx(expected, abs=1e-3)
@@ -105,7 +107,7 @@ def test_a_late_bump_just_inside_and_just_outside_the_band(tmp_path, height, cou
 def test_a_late_dip_just_inside_and_just_outside_the_band(tmp_path, dip, counted):
     bump = [(3.8e-6, FINAL), (4.0e-6, FINAL - dip), (4.2e-6, FINAL)]
     write_all(tmp_path, sink_first=case("sink", outp=bump))
-    values = startup.figures(tmp_path)
+    values = startup.figures(tmp_path, SUPPLY)
     back = 4.0e-6 + 0.2e-6 * (dip - 1) / dip
     expected = (back - START) * 1e9 if counted else entry_ns()
     assert values["startup_ns_sink_first"] == pytest.approx(expected, abs=1e-3)
@@ -113,7 +115,7 @@ def test_a_late_dip_just_inside_and_just_outside_the_band(tmp_path, dip, counted
 
 def test_an_output_settled_before_the_ramp_ends_counts_zero(tmp_path):
     write_all(tmp_path, vdd_first=case(current=[(0, 0), (LATE, FINAL)]))
-    values = startup.figures(tmp_path)
+    values = startup.figures(tmp_path, SUPPLY)
     assert values["startup_ns_vdd_first"] == 0
 
 
@@ -124,7 +126,7 @@ def test_the_slowest_case_is_the_figure(tmp_path, worst, number):
     rises[worst] = 1600e-9
     cases = {name: case("sink" if name == "sink_first" else "vdd", rise=rise)
              for name, rise in rises.items()}
-    values = startup.figures(write_all(tmp_path, **cases))
+    values = startup.figures(write_all(tmp_path, **cases), SUPPLY)
     assert values["startup_case"] == number
     assert values["startup_ns"] == pytest.approx(entry_ns(rise=1600e-9), abs=1e-3)
     assert values[f"startup_ns_{worst}"] == values["startup_ns"]
@@ -133,7 +135,7 @@ def test_the_slowest_case_is_the_figure(tmp_path, worst, number):
 def test_a_tie_goes_to_the_earlier_case(tmp_path):
     cases = {name: case("sink" if name == "sink_first" else "vdd", rise=1200e-9)
              for name in ("sink_first", "vbc_high")}
-    values = startup.figures(write_all(tmp_path, **cases))
+    values = startup.figures(write_all(tmp_path, **cases), SUPPLY)
     assert values["startup_case"] == 2
 
 
@@ -141,7 +143,7 @@ def test_a_tie_goes_to_the_earlier_case(tmp_path):
 def test_a_pin_just_inside_and_just_below_vss(tmp_path, level, margin):
     below = [(0.5e-6, 0), (0.6e-6, level), (0.7e-6, 0)]
     write_all(tmp_path, sink_first=case("sink", iref=below))
-    values = startup.figures(tmp_path)
+    values = startup.figures(tmp_path, SUPPLY)
     assert values["pin_margin_mv_sink_first"] == pytest.approx(margin, abs=1e-6)
     assert values["pin_margin_mv"] == pytest.approx(margin, abs=1e-6)
 
@@ -154,7 +156,7 @@ def test_a_pin_above_vdd_sets_the_least_margin(tmp_path, worst):
         over = 0.31 if name == worst else 0.25
         cases[name] = case("sink" if name == "sink_first" else "vdd",
                            iref=[(2.9e-6, 0.4), (3.0e-6, VDD + over), (3.1e-6, 0.4)])
-    values = startup.figures(write_all(tmp_path, **cases))
+    values = startup.figures(write_all(tmp_path, **cases), SUPPLY)
     assert values[f"pin_margin_mv_{worst}"] == pytest.approx(-10, abs=1e-6)
     assert values["pin_margin_mv"] == pytest.approx(-10, abs=1e-6)
     assert values["pin_margin_mv_sink_first"] == pytest.approx(50, abs=1e-6)
@@ -165,19 +167,19 @@ def test_a_pin_above_vdd_sets_the_least_margin(tmp_path, worst):
 def test_a_final_current_outside_the_code_range_is_an_error(tmp_path, final):
     write_all(tmp_path, vbc_high=case(final=final))
     with pytest.raises(SimulationError, match="vbc_high: OUTP ends at .* outside 59.85 to 66.15"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 @pytest.mark.parametrize("final", [59.86, 66.14])
 def test_a_final_current_just_inside_the_code_range(tmp_path, final):
     write_all(tmp_path, vbc_high=case(final=final))
-    assert startup.figures(tmp_path)["final_ua_vbc_high"] == pytest.approx(final, abs=1e-6)
+    assert startup.figures(tmp_path, SUPPLY)["final_ua_vbc_high"] == pytest.approx(final, abs=1e-6)
 
 
 @pytest.mark.parametrize("sink, final", [(1.1, 1.1 * 66.14), (0.9, 0.9 * 59.86)])
 def test_the_final_current_is_scaled_by_the_sink(tmp_path, sink, final):
     write_all(tmp_path, vdd_first=case(final=final, sink=sink))
-    values = startup.figures(tmp_path)
+    values = startup.figures(tmp_path, SUPPLY)
     assert values["final_ua_vdd_first"] == pytest.approx(final, abs=1e-6)
     assert values["sink_ua_vdd_first"] == pytest.approx(sink, abs=1e-6)
     assert values["code_ua_vdd_first"] == pytest.approx(final / sink, abs=1e-6)
@@ -187,14 +189,14 @@ def test_the_final_current_is_scaled_by_the_sink(tmp_path, sink, final):
 def test_a_scaled_current_outside_the_code_range_is_an_error(tmp_path, sink, final):
     write_all(tmp_path, vdd_first=case(final=final, sink=sink))
     with pytest.raises(SimulationError, match="vdd_first: OUTP ends at .* outside 59.85 to 66.15"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 @pytest.mark.parametrize("sink", [0.79, 1.21])
 def test_a_sink_short_of_its_current_is_an_error(tmp_path, sink):
     write_all(tmp_path, sink_first=case("sink", final=63 * sink, sink=sink))
     with pytest.raises(SimulationError, match="sink_first: the sink ends at .* outside 0.8 to 1.2"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 def test_an_output_that_never_settles_is_an_error(tmp_path):
@@ -203,21 +205,21 @@ def test_an_output_that_never_settles_is_an_error(tmp_path):
     creep = [(0, 0), (end, 0), (end + RISE, FINAL - 1), (END, FINAL)]
     write_all(tmp_path, sink_first=case("sink", current=creep))
     with pytest.raises(SimulationError, match="sink_first: OUTP does not settle"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 def test_an_oscillating_output_is_an_error(tmp_path):
     wobble = [(t, FINAL + 0.5 * (-1) ** k) for k, t in enumerate(np.arange(2.5e-6, END, 50e-9))]
     write_all(tmp_path, vdd_first=case(outp=wobble))
     with pytest.raises(SimulationError, match="vdd_first: OUTP does not settle"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 def test_a_record_short_of_the_hold_is_an_error(tmp_path):
     write_all(tmp_path)
     write(tmp_path, "vdd_first", case(), end=2.0e-6)
     with pytest.raises(SimulationError, match="vdd_first: the record ends 800 ns after"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 def test_a_supply_that_never_rises_is_an_error(tmp_path):
@@ -225,7 +227,7 @@ def test_a_supply_that_never_rises_is_an_error(tmp_path):
     dead["vdd"] = [(0, 0)]
     write_all(tmp_path, vdd_first=dead)
     with pytest.raises(SimulationError, match="vdd_first: VDD ends at 0, so it never ramps up"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 def garble(path, line, change):
@@ -243,28 +245,28 @@ def test_a_broken_row_is_an_error(tmp_path, change, message):
     write_all(tmp_path)
     garble(startup.table_path(tmp_path, "vbc_high"), 40, change)
     with pytest.raises(SimulationError, match=message):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 def test_a_missing_file_is_an_error(tmp_path):
     write_all(tmp_path)
     startup.table_path(tmp_path, "sink_first").unlink()
     with pytest.raises(SimulationError, match="cannot read the sink_first start-up waveforms"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 def test_a_missing_column_is_an_error(tmp_path):
     write_all(tmp_path)
     write(tmp_path, "vbc_high", case(), drop=("outn",))
     with pytest.raises(SimulationError, match="no column outn"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 def test_an_empty_file_is_an_error(tmp_path):
     write_all(tmp_path)
     startup.table_path(tmp_path, "vdd_first").write_text("")
     with pytest.raises(SimulationError, match="holds no header and rows"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)
 
 
 # COMMAND
@@ -326,7 +328,7 @@ def test_figures_agree_with_a_hand_calculation_on_the_bench(tmp_path):
     # 1 uA band tau ln(63 I / 1 uA) later; the post counts from 0.1 ns before, where the ramp
     # reaches 99.9 %. With I at about 1.04 uA, that is about 2092 ns.
     run_deck(tmp_path, stand_in())
-    values = startup.figures(tmp_path)
+    values = startup.figures(tmp_path, SUPPLY)
     hands = []
     for name in startup.CASES:
         final = 63 * values[f"sink_ua_{name}"]
@@ -342,4 +344,4 @@ def test_figures_agree_with_a_hand_calculation_on_the_bench(tmp_path):
 def test_a_bias_stuck_at_zero_fails_on_the_bench(tmp_path):
     run_deck(tmp_path, stand_in("1n"))
     with pytest.raises(SimulationError, match="vdd_first: OUTP ends at 0.001 uA, .* outside 59.85"):
-        startup.figures(tmp_path)
+        startup.figures(tmp_path, SUPPLY)

@@ -8,11 +8,12 @@ import klayout.db as db
 import pytest
 from schematics import generator, symbol_pins
 
-from santile import idac6, place, primitives, route
-from santile.devices import MosSize
-from santile.draw import Drawer
+from santile import idac6
 from santile.errors import ParameterError
 from santile.idac6 import switches
+from santile.layout import place, primitives, route
+from santile.layout.devices import MosSize
+from santile.layout.draw import Drawer
 
 ROOT = Path(__file__).resolve().parent.parent
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
@@ -106,8 +107,8 @@ def test_symbol_pins_are_in_port_order():
 SCRIPT = """import json, sys
 sys.path.insert(0, {root!r})
 from santile import kit as kits
-from santile.draw import Drawer
 from santile.idac6 import switches
+from santile.layout.draw import Drawer
 
 drawer = Drawer(kits.load("ihp-sg13g2"))
 cell, info = switches.switches_cell(drawer)

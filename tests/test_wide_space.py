@@ -7,7 +7,7 @@ import pytest
 
 from santile import kit as kits
 from santile.errors import KitError
-from santile.rules.layout import LayoutError
+from santile.rules.loader import LayoutError
 from santile.rules.wide_space import DECK_VALUES, RULES, check_wide_space, main
 
 SPEC = importlib.util.spec_from_file_location(

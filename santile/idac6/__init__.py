@@ -1,6 +1,6 @@
 """IDAC6: sizes and bit weights shared by its cells, one module a cell."""
 
-from santile.devices import MosSize, ResistorSize
+from santile.layout.devices import MosSize, ResistorSize
 
 # UNIT SIZES
 SOURCE = MosSize("pmos", w=0.7, l=3.0)      # M1, gate on VBP

@@ -1,9 +1,9 @@
 """The IDAC6 unit cell and the array of 63 unit cells and the reference unit."""
 
-from santile import primitives
-from santile.devices import check_mos
 from santile.errors import ParameterError
 from santile.idac6 import ARRAY_COLUMNS, ARRAY_ROWS, CASCODE, SOURCE, WEIGHTS
+from santile.layout import primitives
+from santile.layout.devices import check_mos
 
 
 def unit_rows(source, cascode):

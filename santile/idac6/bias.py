@@ -1,15 +1,15 @@
 """The IDAC6 bias: a kit poly resistor from VBP to the IREF pin, whose voltage is VBC."""
 
-from santile import guard_ring
-from santile.devices import check_resistor
 from santile.geometry import Box
 from santile.idac6 import BIAS_RESISTOR
-from santile.rings import draw_ring
+from santile.layout import rings
+from santile.layout.devices import check_resistor
+from santile.layout.rings import draw_ring
 
 
 def place_resistor(drawer, cell, size):
     """The kit's serpentine PCell at the origin; returns its extent and its two end pads."""
-    import santile.draw as draw
+    import santile.layout.draw as draw
 
     pya = draw.pya
     pcell = drawer.pcell(size.kind, w=f"{size.w:g}u", l=f"{size.l:g}u", b=size.b,
@@ -28,7 +28,7 @@ def bias_cell(drawer, name="idac6_bias", resistor=BIAS_RESISTOR):
     check_resistor(drawer.kit, resistor, "bias resistor")
     cell = drawer.layout.create_cell(name)
     extent, pads = place_resistor(drawer, cell, resistor)
-    ring = guard_ring.plan_ring(drawer.kit, "ptap", extent)
+    ring = rings.plan_ring(drawer.kit, "ptap", extent)
     draw_ring(drawer, cell, ring)
     drawer.pin(cell, "VSS", ring.bars[0])
     drawer.pin(cell, "VBP", pads[0])

@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 
 from santile import geometry
-from santile.devices import MosSize
 from santile.errors import ParameterError
 from santile.idac6 import DRIVER_FINGER, DRIVER_LENGTH, DRIVER_WIRING
+from santile.layout.devices import MosSize
 
 BITS = 6
 
@@ -188,7 +188,7 @@ def place_bits(drawer, devices, bits, cache, rules):
 def draw_gate(drawer, cell, placed, gate_side, rules):
     """A poly contact beyond the diffusion on every finger, joined by poly and Metal1 bars;
     returns the x of the first contact and the bar's outer edge."""
-    from santile.primitives import gate_offset
+    from santile.layout.primitives import gate_offset
 
     activ = placed["activ"]
     offset = gate_offset(drawer)
@@ -215,9 +215,9 @@ def draw_gate(drawer, cell, placed, gate_side, rules):
 def drivers_cell(drawer, name="idac6_drivers", bits=BITS, finger=DRIVER_FINGER):
     """Six drivers: NMOS in the ptap ring, PMOS in an NWell with an ntap ring, both rows routed
     in Metal2 channels and joined by Metal3."""
-    from santile import guard_ring, primitives, route
-    from santile.rings import draw_ring
-    import santile.draw as draw
+    from santile.layout import primitives, rings, route
+    from santile.layout.rings import draw_ring
+    import santile.layout.draw as draw
 
     pya = draw.pya
     kit = drawer.kit
@@ -242,7 +242,7 @@ def drivers_cell(drawer, name="idac6_drivers", bits=BITS, finger=DRIVER_FINGER):
     n_drain = route.plan_channel(rules, n_top + overhang,
                                  lower=lanes(DRAIN_LANES["nmos"], bits, ("VSS",)))
     trial = route.plan_channel(rules, 0, upper=lanes(DRAIN_LANES["pmos"], bits, ("VDD",)))
-    probe = guard_ring.plan_ring(kit, "ntap", geometry.Box(left, 0, right, trial.top))
+    probe = rings.plan_ring(kit, "ntap", geometry.Box(left, 0, right, trial.top))
     p_bottom = n_drain.top + (0 - probe.well.bottom)
     p_drain = route.plan_channel(rules, p_bottom, upper=lanes(DRAIN_LANES["pmos"], bits, ("VDD",)))
     p_row = p_drain.top + overhang
@@ -330,11 +330,11 @@ def drivers_cell(drawer, name="idac6_drivers", bits=BITS, finger=DRIVER_FINGER):
     # RINGS
     n_core = geometry.Box(left, n_gate.bottom, right, n_drain.top)
     p_core = geometry.Box(left, p_drain.bottom, right, p_gate.top)
-    ntap = guard_ring.plan_ring(kit, "ntap", p_core)
+    ntap = rings.plan_ring(kit, "ntap", p_core)
     if ntap.well.bottom < n_drain.top:
         raise RuntimeError("the NWell of the PMOS row reaches into the NMOS drain channel")
     draw_ring(drawer, cell, ntap)
-    ptap = guard_ring.plan_ring(kit, "ptap", n_core.union(ntap.well))
+    ptap = rings.plan_ring(kit, "ptap", n_core.union(ntap.well))
     draw_ring(drawer, cell, ptap)
     tied = {n_drain.track("VSS", "lower"): ptap, p_drain.track("VDD", "upper"): ntap}
     half = rules.line // 2

@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass
 
-from santile import route
 from santile.errors import ParameterError
 from santile.geometry import Box, snap_down, snap_up, to_dbu
+from santile.layout import route
 
 BITS = 6
 GAP = 1.0               # between the ptap rings of neighbouring cells, um
@@ -138,7 +138,7 @@ def macro_cell(drawer, sources, steering, gates, resistor, name="idac6", bits=BI
     comes nearest the array's centre, where its unit lies; the drivers sit under them, mirrored
     to keep their bits under the same bits. The bias sits right of the switch pairs with its
     pads up, VBP under the array's last VBP lane."""
-    import santile.draw as draw
+    import santile.layout.draw as draw
 
     pya = draw.pya
     kit = drawer.kit

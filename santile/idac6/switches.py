@@ -1,7 +1,8 @@
-from santile import geometry, place, primitives
-from santile.devices import check_mos
+from santile import geometry
 from santile.errors import ParameterError
 from santile.idac6 import SWITCH
+from santile.layout import place, primitives
+from santile.layout.devices import check_mos
 
 BITS = 6
 SUPPLY = "VDD"

@@ -6,7 +6,7 @@ import klayout.db as db
 import numpy as np
 
 from santile import kit as kits
-from santile.rules.layout import LayoutError, command, load_cell, region
+from santile.rules.loader import LayoutError, command, load_cell, region
 
 TOLERANCE = 0.001          # um, on each shape's farthest distance
 PAIRS = 1 << 18            # cell-tie pairs a numpy step

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from santile import kit as kits
 from santile.errors import KitError
-from santile.rules.layout import command, load_cell, region
+from santile.rules.loader import command, load_cell, region
 
 WINDOW = 2.0  # um searched beyond each rule value
 RUN_STEP = 0.001  # um added to the run limit, as the deck's projection_limits does

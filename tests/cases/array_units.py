@@ -7,8 +7,8 @@ from pathlib import Path
 sys.path.insert(0, root)  # noqa: F821
 
 from santile import kit as kits  # noqa: E402
-from santile.draw import Drawer  # noqa: E402
 from santile.idac6 import array  # noqa: E402
+from santile.layout.draw import Drawer  # noqa: E402
 
 try:
     drawer = Drawer(kits.load())

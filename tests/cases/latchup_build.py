@@ -5,10 +5,11 @@ from pathlib import Path
 
 sys.path.insert(0, root)  # noqa: F821
 
-from santile import idac6, primitives  # noqa: E402
-from santile.idac6 import array, drivers  # noqa: E402
+from santile import idac6  # noqa: E402
 from santile import kit as kits  # noqa: E402
-from santile.draw import Drawer  # noqa: E402
+from santile.idac6 import array, drivers  # noqa: E402
+from santile.layout import primitives  # noqa: E402
+from santile.layout.draw import Drawer  # noqa: E402
 
 BUILDERS = {
     "idac6_array": lambda drawer: array.array_cell(drawer)[0],

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santile import spice  # noqa: E402
+from santile.analysis import spice  # noqa: E402
 
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ("idac6_array", "idac6_bias", "idac6_switches", "idac6_drivers")

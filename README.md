@@ -26,11 +26,11 @@ guard_ring_ptap and guard_ring_ntap are still built, and `make rings` checks the
 project's own ring check, because a ring without a device gives LVS nothing to compare.
 
 The unit sizes come from the sizing study, which judges a grid of sizes in circuit at every
-corner and crossing with the single-transistor expressions of santile/expressions.py and
-operating points from ngspice (santile/spice.py, santile/sizing.py). `make sizing WORKERS=6`
+corner and crossing with the single-transistor expressions of santile/analysis/expressions.py and
+operating points from ngspice (santile/analysis/spice.py, santile/analysis/sizing.py). `make sizing WORKERS=6`
 runs it (11 minutes with six workers at 9b157d2) and writes doc/sizing_study.rst; doc/unit_sizing.rst gives
-the choice and its reasons. The primitives are placed by santile/place.py and routed by
-santile/route.py; doc/primitives.rst is their datasheet, doc/primitive_sizing.rst sizes their
+the choice and its reasons. The primitives are placed by santile/layout/place.py and routed by
+santile/layout/route.py; doc/primitives.rst is their datasheet, doc/primitive_sizing.rst sizes their
 units (`python3 doc/primitive_sizing.py`, under a minute) and doc/placement.rst gives their
 gradient figures (`python3 doc/placement.py`). doc/unit_array.rst is the datasheet of the
 array and doc/array_gradient.rst gives its systematic DNL and INL under gradients, each with the
