@@ -298,10 +298,29 @@ R8 were found on the first landed layout.
        sine_supply_ua, 69.2 uA at tt against 64.0 uA at the operating point
        of one code and an idd_max_ua of 63.99 uA, so switching costs about
        5.2 uA (the same run as S1); the sine_supply row holds it to 80 uA.
+   * - R18. The measurement layer reaches a block.
+     - The static post's module imported the systematic-DNL module, which
+       imported the IDAC6 package, the placer and the sizing, and the driver
+       edge figures took their bit count from the IDAC6 drivers; the settle
+       and start-up posts imported the edge module. R2R6's static post would
+       then have imported IDAC6.
+     - low
+     - The package is layered: ground (kit, geometry, errors), measure,
+       layout, analysis, rules, then one package a block. The endpoint DNL
+       and INL and the worst-code search live in santile/measure/static.py,
+       every measure function takes the bit count, band and edges as
+       arguments, and the IDAC6's own bench facts are in
+       santile/idac6/benches.py, which the posts pass in.
+     - tests/test_layers.py imports every module of santile/measure/ in a
+       fresh interpreter and finds no block, layout, analysis or rules module
+       loaded, and reads the imports of every module of santile/ for one
+       that reaches a higher layer or another block, with planted cases of
+       each.
 
 Findings R1 to R6 came from the review of the plan before any design work,
 in which each case was run briefly on the kit's models. S1 to S3 came from a
 second reading of the plan and the specification, with nothing simulated, and
 each holds for the plan as written. R9 to R13 came from the review of the
 DAC-top plan (bias, drivers, macro floorplan, static, settle and startup
-benches).
+benches). R18 came from the review of the voltage-DAC plan and the package
+layers.

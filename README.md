@@ -26,12 +26,12 @@ guard_ring_ptap and guard_ring_ntap are still built, and `make rings` checks the
 project's own ring check, because a ring without a device gives LVS nothing to compare.
 
 The unit sizes come from the sizing study, which judges a grid of sizes in circuit at every
-corner and crossing with the single-transistor expressions of santile/analysis/expressions.py and
-operating points from ngspice (santile/analysis/spice.py, santile/analysis/sizing.py). `make sizing WORKERS=6`
-runs it (11 minutes with six workers at 9b157d2) and writes doc/sizing_study.rst; doc/unit_sizing.rst gives
-the choice and its reasons. The primitives are placed by santile/layout/place.py and routed by
-santile/layout/route.py; doc/primitives.rst is their datasheet, doc/primitive_sizing.rst sizes their
-units (`python3 doc/primitive_sizing.py`, under a minute) and doc/placement.rst gives their
+corner and crossing with the single-transistor expressions of santile/analysis/expressions.py
+and operating points from ngspice (santile/analysis/spice.py, santile/analysis/sizing.py).
+`make sizing WORKERS=6` runs it (11 minutes with six workers at 9b157d2) and writes
+doc/sizing_study.rst; doc/unit_sizing.rst gives the choice and its reasons. The primitives are
+placed by santile/layout/place.py and routed by santile/layout/route.py; doc/primitives.rst is
+their datasheet, doc/primitive_sizing.rst sizes their units (`python3 doc/primitive_sizing.py`, under a minute) and doc/placement.rst gives their
 gradient figures (`python3 doc/placement.py`). doc/unit_array.rst is the datasheet of the
 array and doc/array_gradient.rst gives its systematic DNL and INL under gradients, each with the
 command that writes it. doc/bias.rst is the bias study (`python3 doc/bias_study.py`, under a
@@ -56,6 +56,22 @@ the latch-up and wide-metal spacing rules; `make rules` runs them on every built
 sign-off, and doc/primitives.rst gives each cell's figures. doc/design_review.rst lists the findings of the
 plan's reviews with what covers each. The parts of the specification that are not built or not
 met stand in signoff/pending.
+
+## Package
+
+The Python package is layered, lowest first, and no layer imports one above it; a block imports
+the layers below it and never another block (tests/test_layers.py holds both).
+
+| Layer | Modules |
+|---|---|
+| santile/ (ground) | kit (the kit's layers and rule values), geometry (boxes on the grid), errors |
+| santile/measure/ | waveforms (ngspice tables, band exit, crossings), static (endpoint DNL and INL, worst code), edges (driver edges), settle, startup, spectrum (SFDR), datasheet and pages (tables of the doc pages); block facts such as the bit count, load and band are arguments |
+| santile/layout/ | draw, devices, rings (ring plan and drawing), route, place, primitives |
+| santile/analysis/ | expressions, spice, sizing, matching, gradient |
+| santile/rules/ | the own layout checks: latchup, wide_space, ring (the lone ring cells), and loader, which reads a built cell |
+| santile/idac6/ | one module a cell (array, bias, switches, drivers, macro), the IDAC6 studies (bias_study, array_gradient) and benches, the IDAC6 facts that the bench posts pass to measure |
+
+santile/build.py, run inside KLayout, draws every cell of the library.
 
 ## Set-up
 
