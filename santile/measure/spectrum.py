@@ -5,6 +5,7 @@ import numpy as np
 
 from santile.errors import SimulationError
 from santile.measure import waveforms
+from santile.measure.waveforms import window
 
 COLUMNS = ("time", "outp", "idd")
 FLOOR = 1e-6            # least fundamental, of the waveform's largest value
@@ -82,20 +83,12 @@ def read_table(path):
     return waveforms.read_waveforms(path, "sine waveforms", COLUMNS)
 
 
-def window(time, wave, start, stop):
-    """The wave from start to stop with both ends interpolated."""
-    inside = (time > start) & (time < stop)
-    return (np.concatenate(([start], time[inside], [stop])),
-            np.concatenate(([np.interp(start, time, wave)], wave[inside],
-                            [np.interp(stop, time, wave)])))
-
-
 def check_span(time, record, where):
     if time[0] > record.start or time[-1] < record.stop:
         raise SimulationError(f"{where} runs from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
                               f"short of the record from {record.start * 1e9:.3f} to "
                               f"{record.stop * 1e9:.3f} ns")
-    span, _ = window(time, time, record.start, record.stop)
+    span, _ = window(time, {}, record.start, record.stop)
     gaps = np.diff(span)
     if gaps.max() > record.gap * (1 + 1e-6):
         at = span[int(np.argmax(gaps))]
@@ -149,7 +142,8 @@ def harmonic_bin(order, record):
 
 def mean(time, wave, record):
     """Average over the record, trapezoidal between the simulator's points."""
-    span, values = window(time, wave, record.start, record.stop)
+    span, waves = window(time, {"wave": wave}, record.start, record.stop)
+    values = waves["wave"]
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(span)) / record.length)
 
 

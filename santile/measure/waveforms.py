@@ -9,6 +9,7 @@ from santile.errors import SimulationError
 WRAPPED = re.compile(r"^v\((.+)\)$")
 
 
+# READING
 def column_name(header):
     name = header.lower()
     match = WRAPPED.match(name)
