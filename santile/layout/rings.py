@@ -4,6 +4,7 @@ from santile import geometry
 from santile.errors import ParameterError
 from santile.geometry import Box, to_dbu, to_um
 
+# PLANNING
 KINDS = ("ptap", "ntap")
 
 
