@@ -199,6 +199,17 @@ def test_two_rising_edges_are_an_error(tmp_path):
         edges.figures(path, BITS)
 
 
+# OTHER BIT COUNTS
+def test_fewer_bits_read_only_their_own_columns(tmp_path):
+    values = edges.figures(write(tmp_path / "drivers.txt", drop=("V(D5)", "GP5")), 5)
+    assert "cross_mv_b4_rise" in values and "cross_mv_b5_rise" not in values
+
+
+def test_more_bits_than_the_table_holds_are_an_error(tmp_path):
+    with pytest.raises(SimulationError, match="bit 6: the driver waveforms have no column d6"):
+        edges.figures(write(tmp_path / "drivers.txt"), 7)
+
+
 # COMMAND
 def test_command_prints_every_figure(tmp_path):
     write(tmp_path / "drivers.txt")

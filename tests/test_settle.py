@@ -211,6 +211,44 @@ def test_a_slower_tail_at_the_limit_is_refused(tmp_path):
         figures(tmp_path, output=output)
 
 
+# OTHER BIT COUNTS
+@pytest.mark.parametrize("bits, up, down", [(4, 8, 7), (6, 32, 31)])
+def test_the_carry_codes_follow_the_bit_count(bits, up, down):
+    carry = settle.Carry(bits=bits, load=CARRY.load, lsb=CARRY.lsb,
+                         full_scale=CARRY.full_scale, gates=("gp", "gn"))
+    assert carry.codes == {"up": up, "down": down} and carry.start == down
+    assert [column for column in carry.columns if column.startswith("d")] == \
+        [f"d{bit}" for bit in range(bits)]
+
+
+def five_bits():
+    """A 5-bit carry, 15 to 16 and back, on the same load with its MSB's gates named gp4, gn4."""
+    gp, gn = gates()
+    columns = {"v(vdd)": [(0, VDD)]}
+    for bit in range(5):
+        columns[f"v(d{bit})"] = d_pin(5 if bit == 4 else bit)
+    columns["v(outp)"] = outp(low=75 * MV, high=80 * MV)
+    columns["v(outn)"] = [(0, 80 * MV)]
+    columns["v(gp4)"], columns["v(gn4)"] = gp, gn
+    return columns
+
+
+def test_a_five_bit_carry(tmp_path):
+    carry = settle.Carry(bits=5, load=CARRY.load, lsb=CARRY.lsb,
+                         full_scale=tuple(limit / 2 for limit in CARRY.full_scale),
+                         gates=("gp4", "gn4"))
+    values = settle.figures(write(tmp_path / "settle.txt", five_bits()), carry)
+    assert values["settle_ns_up"] == pytest.approx(RISE / 2 * 1e9, abs=1e-6)
+    assert values["settle_ns_down"] == pytest.approx(FALL / 2 * 1e9, abs=1e-6)
+    assert values["outp_mv_up"] == pytest.approx(80, abs=1e-9)
+    assert values["step_lsb"] == pytest.approx(1, abs=1e-9)
+
+
+def test_a_five_bit_carry_read_as_six_bits_is_an_error(tmp_path):
+    with pytest.raises(SimulationError, match="no column d5"):
+        settle.figures(write(tmp_path / "settle.txt", five_bits()), CARRY)
+
+
 # ERRORS
 def test_an_output_that_never_settles_is_an_error(tmp_path):
     # still rising about 0.9 mV over the last 10 ns before the down edge

@@ -77,6 +77,12 @@ def coarse(record=RECORD):
 
 
 # CODES AND RECORD
+@pytest.mark.parametrize("bits", [4, 6])
+def test_the_codes_span_the_bit_count(bits):
+    codes = spectrum.codes(dataclasses.replace(RECORD, bits=bits))
+    assert (min(codes), max(codes)) == (0, 2 ** bits - 1)
+
+
 def test_the_codes_are_a_full_scale_sine_with_every_phase_apart():
     codes = spectrum.codes(RECORD)
     assert len(codes) == 256 and min(codes) == 0 and max(codes) == 63

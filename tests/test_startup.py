@@ -79,6 +79,28 @@ def entry_ns(final=FINAL, rise=RISE):
 
 
 # FIGURES
+def five_bits(folder):
+    """Every case of a 5-bit DAC, whose full-scale code 31 gives 31 uA."""
+    for name in startup.CASES:
+        write(folder, name, case("sink" if name == "sink_first" else "vdd", final=31.0))
+    return folder
+
+
+def test_a_five_bit_dac_at_its_full_scale_code(tmp_path):
+    supply = startup.Supply(bits=5, lsb=SUPPLY.lsb,
+                            full_scale=tuple(limit / 2 for limit in SUPPLY.full_scale),
+                            pins=tuple(pin for pin in SUPPLY.pins if pin != "d5"))
+    assert supply.code == 31 and "d5" not in supply.columns
+    values = startup.figures(five_bits(tmp_path), supply)
+    assert values["final_ua_vdd_first"] == pytest.approx(31, abs=1e-6)
+    assert values["startup_ns"] == pytest.approx(entry_ns(final=31.0), abs=1e-3)
+
+
+def test_a_five_bit_dac_read_as_six_bits_is_an_error(tmp_path):
+    with pytest.raises(SimulationError, match="vdd_first: OUTP ends at 31.000 uA, .* outside"):
+        startup.figures(five_bits(tmp_path), SUPPLY)
+
+
 def test_nominal_cases(tmp_path):
     values = startup.figures(write_all(tmp_path), SUPPLY)
     for name in startup.CASES:

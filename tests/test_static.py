@@ -126,6 +126,25 @@ def set_field(column, text):
     return change
 
 
+@pytest.mark.parametrize("bits", [5, 7])
+def test_another_bit_count_reads_its_own_codes(tmp_path, bits):
+    codes = np.arange(2 ** bits)
+    outp = codes * 1.0
+    outp[3] += 0.3
+    path = write(tmp_path / "static.txt", outp=outp, outn=codes[-1] - outp, code=codes)
+    values = static.figures(path, bits)
+    assert values["full_scale_ua"] == pytest.approx(2 ** bits, abs=1e-6)
+    # code 3 stands 0.3 LSB high, so DNL is +0.3 at 3 and -0.3 at 4; the tie goes to 3
+    assert (values["dnl_code"], values["dnl_max_lsb"]) == (3, pytest.approx(0.3, abs=1e-6))
+
+
+@pytest.mark.parametrize("bits, message", [(5, "code 32 lies outside 0 to 31"),
+                                           (7, "codes 64, 65, 66, 67, 68 and more are missing")])
+def test_a_sweep_of_another_bit_count_is_an_error(tmp_path, bits, message):
+    with pytest.raises(SimulationError, match=message):
+        static.figures(write(tmp_path / "static.txt"), bits)
+
+
 def test_a_reversed_dac_is_an_error(tmp_path):
     with pytest.raises(SimulationError, match="endpoint LSB is not positive"):
         figures(tmp_path, outp=63.0 - CODE, outn=CODE * 1.0)
