@@ -34,6 +34,11 @@ def bump(edge, height):
     return [(edge, X), (edge + 300e-12, X + height), (edge + 600e-12, X)]
 
 
+def kick(edge, depth):
+    """X pulled down by the making gate and charged back by the source."""
+    return [(edge, X), (edge + 100e-12, X - depth), (edge + 500e-12, X)]
+
+
 def handover(edge, dip):
     """Corners of the current leaving one switch and of the current entering the other, late
     enough that their sum falls to dip of the whole."""
@@ -44,7 +49,7 @@ def handover(edge, dip):
 
 
 def bit(number, make=(160e-12, 160e-12), breaks=(310e-12, 310e-12), vthn=0.45, vthp=0.45,
-        rise=(0.05, 0.05), dip=(0.6, 0.6)):
+        rise=(0.05, 0.05), dip=(0.6, 0.6), drop=None):
     """Corners (time, value) of one bit; the pairs are for the rising and the falling D edge.
     At these defaults GP and GN cross at 150 mV on both edges and every margin is 200 mV."""
     start = FIRST + 0.4e-9 * number
@@ -55,7 +60,8 @@ def bit(number, make=(160e-12, 160e-12), breaks=(310e-12, 310e-12), vthn=0.45, v
                   (start + HOLD + RAMP, 0)],
             "gp": [(0, VDD), *ramp(up + make[0], VDD, 0), *ramp(down + breaks[1], 0, VDD)],
             "gn": [(0, 0), *ramp(up + breaks[0], 0, VDD), *ramp(down + make[1], VDD, 0)],
-            "x": [(0, X), *bump(up, rise[0]), *bump(down, rise[1])],
+            "x": ([(0, X), *bump(up, rise[0]), *bump(down, rise[1])] if drop is None else
+                  [(0, X), *kick(up, drop[0]), *kick(down, drop[1])]),
             "ip": [(0, 0), *enter_up, *leave_down],
             "in": [(0, CURRENT), *leave_up, *enter_down],
             "vthp": [(0, vthp)],
@@ -92,10 +98,23 @@ def test_nominal_bits(tmp_path):
     assert values["cross_mv_b3_fall"] == pytest.approx(150, abs=1e-3)
     assert values["headroom_mv_b3_fall"] == pytest.approx(350, abs=1e-3)
     assert values["x_rise_mv_b3_rise"] == pytest.approx(50, abs=1e-3)
+    assert values["x_dip_mv_b3_rise"] == pytest.approx(0, abs=1e-3)
     assert values["pair_pct_b3_rise"] == pytest.approx(60, abs=1e-3)
     assert values["make_ps_b3_rise"] == pytest.approx(160, abs=1e-3)
     assert values["break_ps_b3_fall"] == pytest.approx(310, abs=1e-3)
     assert values["spread_ps"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("worst", [0, 5])
+def test_the_deepest_dip_of_x_counts(tmp_path, worst):
+    # every other bit dips 20 mV on its falling edge, the worst 115 mV on its rising one
+    bits = {number: bit(number, drop=(0.01, 0.02)) for number in range(6)}
+    bits[worst] = bit(worst, drop=(0.115, 0.02))
+    values = figures(tmp_path, bits)
+    assert values[f"x_dip_mv_b{worst}_rise"] == pytest.approx(115, abs=1e-3)
+    assert values[f"x_dip_mv_b{5 - worst}_fall"] == pytest.approx(20, abs=1e-3)
+    assert values["x_dip_mv"] == pytest.approx(115, abs=1e-3)
+    assert values["x_rise_mv"] == pytest.approx(0, abs=1e-3)
 
 
 @pytest.mark.parametrize("vthn, margin", [(0.6495, 0.5), (0.6505, -0.5)])
@@ -218,7 +237,7 @@ def test_command_prints_every_figure(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 6 * 2 * 7 + 6 * 2 + 4 + 7
+    assert len(lines) == 6 * 2 * 8 + 6 * 2 + 4 + 8
     assert "cross_mv_b5_fall = 150.000" in lines
     assert lines[-1] == "spread_ps = 0.000"
 

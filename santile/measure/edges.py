@@ -17,6 +17,7 @@ class Edge:
     cross_mv: float
     headroom_mv: float
     x_rise_mv: float
+    x_dip_mv: float
     pair_pct: float
     make_ps: float
     break_ps: float
@@ -83,6 +84,7 @@ def edge(table, bit, name, start, length=WINDOW):
     return Edge(cross_mv=cross * 1e3,
                 headroom_mv=(wave["x"][0] - wave[threshold][0]) * 1e3,
                 x_rise_mv=(wave["x"].max() - wave["x"][0]) * 1e3,
+                x_dip_mv=(wave["x"][0] - wave["x"].min()) * 1e3,
                 pair_pct=pair.min() / pair[0] * 100,
                 make_ps=(made[0] - start) * 1e12,
                 break_ps=(broken[0] - start) * 1e12)
@@ -112,8 +114,8 @@ def figures(path, bits, length=WINDOW):
     found = edges(read_table(path), bits, length)
     values = {}
     for (bit, name), figure in found.items():
-        for field in ("cross_mv", "headroom_mv", "cross_margin_mv", "x_rise_mv", "pair_pct",
-                      "make_ps", "break_ps"):
+        for field in ("cross_mv", "headroom_mv", "cross_margin_mv", "x_rise_mv", "x_dip_mv",
+                      "pair_pct", "make_ps", "break_ps"):
             values[f"{field}_b{bit}_{name}"] = getattr(figure, field)
     skews = []
     for bit in range(bits):
@@ -133,6 +135,7 @@ def figures(path, bits, length=WINDOW):
     values["cross_mv"] = max(figure.cross_mv for figure in every)
     values["headroom_mv"] = min(figure.headroom_mv for figure in every)
     values["x_rise_mv"] = max(figure.x_rise_mv for figure in every)
+    values["x_dip_mv"] = max(figure.x_dip_mv for figure in every)
     values["pair_pct"] = min(figure.pair_pct for figure in every)
     values["skew_ps"] = max(abs(skew) for skew in skews)
     values["spread_ps"] = max(spreads)
