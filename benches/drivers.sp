@@ -111,12 +111,18 @@ meas tran v_cross_rise find v(gp5) at=t_cross_rise
 meas tran t_make_rise trig v(d5) val=$&half rise=1 targ v(gp5) val=$&half fall=1
 let check_cross_mv_b5_rise = 1000*v_cross_rise
 let check_make_ps_b5_rise = 1e12*t_make_rise
-print check_cross_mv_b5_rise check_make_ps_b5_rise
+meas tran x_before_rise find v(x5) at=11.05n
+meas tran x_least_rise min v(x5) from=11.05n to=12550p
+let check_dip_mv_b5_rise = 1000*(x_before_rise - x_least_rise)
+print check_cross_mv_b5_rise check_make_ps_b5_rise check_dip_mv_b5_rise
 meas tran t_cross_fall when v(gp5)=v(gn5) from=24.05n to=25.5n
 meas tran v_cross_fall find v(gp5) at=t_cross_fall
 meas tran t_make_fall trig v(d5) val=$&half fall=1 targ v(gn5) val=$&half fall=1
 let check_cross_mv_b5_fall = 1000*v_cross_fall
 let check_make_ps_b5_fall = 1e12*t_make_fall
-print check_cross_mv_b5_fall check_make_ps_b5_fall
+meas tran x_before_fall find v(x5) at=24.05n
+meas tran x_least_fall min v(x5) from=24.05n to=25550p
+let check_dip_mv_b5_fall = 1000*(x_before_fall - x_least_fall)
+print check_cross_mv_b5_fall check_make_ps_b5_fall check_dip_mv_b5_fall
 .endc
 .end

@@ -7,6 +7,7 @@ BITS = range(6)
 FIRST_RISE, FIRST_FALL, STEP = 1, 14, 2      # ns; one bit's edges at a time
 STOP = 26                                    # ns
 SWITCH = "sg13_lv_pmos w=4u l=0.13u ng=1 m=1"
+WINDOW = 1500                                # ps, the post's window after each D edge
 
 
 def nets(prefix):
@@ -72,7 +73,12 @@ def deck():
                   f"targ v({make}{msb}) val=$&half fall=1",
                   f"let check_cross_mv_b{msb}_{edge} = 1000*v_cross_{edge}",
                   f"let check_make_ps_b{msb}_{edge} = 1e12*t_make_{edge}",
-                  f"print check_cross_mv_b{msb}_{edge} check_make_ps_b{msb}_{edge}"]
+                  f"meas tran x_before_{edge} find v(x{msb}) at={start}.05n",
+                  f"meas tran x_least_{edge} min v(x{msb}) from={start}.05n "
+                  f"to={start * 1000 + 50 + WINDOW}p",
+                  f"let check_dip_mv_b{msb}_{edge} = 1000*(x_before_{edge} - x_least_{edge})",
+                  f"print check_cross_mv_b{msb}_{edge} check_make_ps_b{msb}_{edge} "
+                  f"check_dip_mv_b{msb}_{edge}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
