@@ -142,6 +142,8 @@ def summary_rows(candidates, results):
                      worst(drivers, f"pair_pct_b{msb}", min),
                      worst(drivers, "pair_pct_b0", min),
                      worst(drivers, "cross_margin_mv", min),
+                     worst(drivers, "x_rise_mv", max),
+                     worst(drivers, "skew_ps", max),
                      worst(drivers, "spread_ps", max),
                      worst(carry, "peak_mv", lambda found, key: max(found, key=lambda i: abs(i[0]))),
                      worst(carry, "glitch_fc_up", lambda found, key: max(found, key=lambda i: abs(i[0])), 2),
@@ -185,11 +187,11 @@ def page(candidates, results, corners, made, seconds, workers):
         f"sign-off run left in build/signoff/idac6/netlists, in {seconds / 60:.0f} minutes.\n")
     add("Summary\n-------\n")
     add("Each entry is the worst over the corners of signoff/idac6.toml, with the corner that "
-        "gave it; the margins are the least of 40 mismatch samples at their corner, with the "
-        "sample, and HD2 and SFDR are read at tt. The last column is the gate area that the "
-        "candidate adds (um2).\n")
+        "gave it, and the number of corners whose run failed; the margins are the least of 40 "
+        "mismatch samples at their corner, with the sample, and HD2 and SFDR are read at tt. "
+        "The last column is the gate area that the candidate adds (um2).\n")
     add(table(["candidate", "dip b5 (mV)", "pair b5 (%)", "pair b0 (%)", "cross margin (mV)",
-               "spread (ps)", "OUTP peak (mV)", "glitch up (fC)", "settle (ns)",
+               "X rise (mV)", "skew (ps)", "spread (ps)", "OUTP peak (mV)", "glitch up (fC)", "settle (ns)",
                "M1 ff_hot (mV)", "M2 slow (mV)", "HD2 (dBc)", "SFDR (dBc)", "gate area"],
               summary_rows(candidates, results)))
     add("Candidates\n----------\n")
@@ -220,7 +222,7 @@ def main():
     start = time.monotonic()
     results = run_all(candidates, corners, arguments.workers)
     FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / "results.json").write_text(json.dumps(results, indent=1))
+    (FOLDER / "results.json").write_text(json.dumps({"made": made, "results": results}, indent=1))
     if arguments.only:
         print(f"results of {len(candidates)} candidates in {FOLDER / 'results.json'}; the page "
               f"is written only by a run of every candidate")
