@@ -113,6 +113,8 @@ bit and edge, the figures below.
      - headroom_mv less cross_mv
    * - x_rise_mv
      - highest X during the edge less X before it
+   * - x_dip_mv
+     - X before the edge less the lowest X during it (the kick of the making gate)
    * - pair_pct
      - least channel current of the pair during the edge, in % of its value before
    * - make_ps, break_ps
@@ -253,7 +255,12 @@ crossings that differ from a locked corner only in res and cap give the same fig
 
 The crossing voltage and the make delay are also read by ngspice's own measures on the MSB's
 two edges in the same deck. At tt the post reads 25.253 and 34.045 mV and ngspice 25.254 and
-34.028 mV; the make delays agree to 0.01 ps (131.914 and 138.369 ps).
+34.028 mV; the make delays agree to 0.01 ps (131.914 and 138.369 ps). The MSB's dip of X is
+read the same way: on the extracted cells of the sign-off run at 89cbdcb, at tt, the post reads
+116.2318 and 108.6403 mV on the rising and falling edges and ngspice's measures 116.2318 and
+108.6403 mV (the deck of 6ae7b1a run through santile/idac6/handover.py, one run). The dip
+also agrees with the pair current it causes: a weak-inversion switch passes about
+exp(-116/33) = 3 % at 116 mV, and the post reads 2.43 %.
 
 Unmet rows
 ----------
