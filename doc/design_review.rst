@@ -256,7 +256,10 @@ R8 were found on the first landed layout.
        signoff/pending: the unit switch
        carries its current in weak inversion, so X less its threshold is
        -28 to -82 mV and no crossing at or above VSS lies under it. The peak
-       rise of X is at most 13.4 mV.
+       rise of X is at most 13.4 mV. The handover study (doc/handover.rst)
+       tried a reduced gate swing, a narrower switch, capacitance on X and
+       weaker pull-ups; its best crossing margin was -55.1 mV, and the row
+       is out_of_reach in signoff/idac6.toml with those attempts.
    * - R11. The drivers' ptap-ring fault may escape in the macro.
      - LU.b asks only for some substrate tie within 20 um of N+. In the
        macro the switches' or the array's ptap ring may lie within 20 um of
@@ -298,6 +301,31 @@ R8 were found on the first landed layout.
        sine_supply_ua, 69.2 uA at tt against 64.0 uA at the operating point
        of one code and an idd_max_ua of 63.99 uA, so switching costs about
        5.2 uA (the same run as S1); the sine_supply row holds it to 80 uA.
+   * - R15. The handover study's well-on-X candidate makes the kick worse,
+       and its bias check misses the corner extremes.
+     - The MSB pair passes about exp(-kick/33 mV) of its current, so the
+       50 % row needs a kick under about 23 mV. As built the kick is 154 mV
+       in a schematic-level run; with the switch NWell on X it is 169 mV,
+       because the gate couples to the well in weak inversion. Halving the
+       switch raises X by 24 to 32 mV against M2's least mismatch margin of
+       53.8 mV at slow, which no row sampled.
+     - medium
+     - The study adds a charge-cancelling candidate, records the well-on-X
+       attempt as one that makes the kick worse, and adds 40-sample M1 and
+       M2 margin rows at ff_hot and slow before it judges any candidate that
+       moves X.
+     - The rows bias_margin_m1_mc_ff_hot and bias_margin_m2_mc_slow: 55.70
+       and 52.61 mV (``signoff run`` at 89cbdcb). doc/handover.rst runs
+       eight candidates on the extracted cells at every corner. With the
+       NWell on X the MSB's dip on the extracted cells grows from 128 to
+       148 mV and the pair current falls to 0.2 %. The half-width switch
+       leaves M2 22.3 mV at slow, which the new row would fail. Charge
+       cancellation reaches 16.2 % but lifts X by 68.9 mV, past
+       driver_x_rise. No candidate meets the pair row without breaking a met
+       row, so it is out_of_reach with three of the study's attempts. The
+       MOS capacitor on VBC (HD2 -51.8 to -57.5 dBc) was drawn and not
+       adopted: its devices reorder the mismatch draws, and the M2 row at
+       slow then read 49.84 mV, a margin 2.8 sigma above its limit.
    * - R18. The measurement layer reaches a block.
      - The static post's module imported the systematic-DNL module, which
        imported the IDAC6 package, the placer and the sizing, and the driver
@@ -323,4 +351,4 @@ second reading of the plan and the specification, with nothing simulated, and
 each holds for the plan as written. R9 to R13 came from the review of the
 DAC-top plan (bias, drivers, macro floorplan, static, settle and startup
 benches). R18 came from the review of the voltage-DAC plan and the package
-layers.
+layers, and R15 from the same review of the handover study.

@@ -265,7 +265,7 @@ exp(-116/33) = 3 % at 116 mV, and the post reads 2.43 %.
 Unmet rows
 ----------
 
-Two rows stand on signoff/pending with their figures.
+Two rows stand on signoff/pending with their figures, both out_of_reach.
 
 - **driver_crossing, -154.2 mV at ff_hot (-49.7 to -154.2 mV by corner).** The unit switch
   (4/0.13 um) carries 1 uA in weak inversion, and its source X sits 28 to 82 mV under its
@@ -284,6 +284,14 @@ Two rows stand on signoff/pending with their figures.
   the charge. Schematic-level runs of earlier sizings of these drivers on the extracted
   switches, array and bias at tt (not committed) gave 2.5 % as drawn, 0.9 % with the NOR
   pull-downs halved, 0.4 % with the NOR pull-ups tripled and 0.1 % with both, because a later
-  crossing only lengthens the dip. A cure would reduce the gate swing (a switch gate that
-  rises only to about 0.8 V) or cancel the gate charge, which is a change to the switch
-  supply rather than to the drivers. The settle bench will show what the dip costs in settling.
+  crossing only lengthens the dip.
+
+The handover study (doc/handover.rst) then tried the switch pair itself on the extracted cells
+at every corner: a gate swing of 0 to 0.75 V, a half-width switch, the switch NWell on X, charge
+cancellation by half-width dummies, capacitance on X and weaker NOR pull-ups. The dip turned out
+to be set mostly by the charge that forms the switch's channel, so a reduced swing leaves most
+of it (103 against 116 mV at tt). The best pair current of the study, 34.9 %, came with
+capacitance on X and weaker pull-ups, which break the skew row and the SFDR stretch row;
+cancellation reached 16.2 % and breaks driver_x_rise. No attempt met either row without breaking
+one met today, so both are out_of_reach rows of signoff/idac6.toml with three of the study's
+attempts each. The carry settles in at most 8.25 ns despite the dip (doc/settle.rst).

@@ -137,11 +137,28 @@ current breaks a row that the design meets today:
 Choice
 ------
 
-Every candidate meets as many driver rows as the design does now, none. Of those that keep
-every row met today, the bias rows and the stretch rows included, only vbc_cap improves a
-figure of the block, so it is adopted and drawn in the bias cell (doc/bias_switches.rst). The
-switch pairs and drivers stay as built. The study's best attempts become the out_of_reach
-records of the two driver rows in signoff/idac6.toml:
+Every candidate meets as many driver rows as the design does now, none, and each one that
+moves the pair current breaks a row that the design meets today. vbc_cap keeps every row in the
+study and lowers HD2, so it was drawn: an NMOS of 20/5 um in two fingers beside the resistor,
+inside the bias cell's ptap ring, the cell growing from 13.72 by 22.78 to 19.70 by 23.65 um and
+the macro keeping its size. It passed drc, lvs and pex, and the sign-off's sine bench on the
+extracted macro read HD2 -57.95 against -52.65 dBc and HD3 -56.73 against -62.15 dBc.
+
+It was not adopted, because bias_margin_m2_mc_slow then read 49.84 mV (slow, sample 28) against
+its 50 mV limit (``signoff sim signoff/idac6.toml bias --corner slow --samples 40`` on that
+drawing). The capacitor itself moves M2's margin at slow by 0.004 mV (61.309 against
+61.313 mV without mismatch). The two new devices come early in the bias netlist, so every
+device after them draws different mismatch values, and with the capacitor's devices moved to
+the end of the netlist sample 28 reads 64.00 mV again. The row is therefore a fair draw of a
+margin that sits close to its limit: over the 40 samples of the as-built design M2 keeps
+59.3 mV on average with a sigma of 3.28 mV, 2.8 sigma above 50 mV. If the margin is normal with
+that mean and sigma, a set of 40 samples holds a value under 50 mV about one time in twelve.
+A change to the IDAC6 netlist that keeps
+every row needs more room for M2 at slow first, a few millivolts taken from M1 at ff_hot by the
+bias resistor or a lower X.
+
+The switch pairs, drivers and bias stay as built. The study's best attempts become the
+out_of_reach records of the two driver rows in signoff/idac6.toml:
 
 - driver_pair_current: cancel (16.2 % at ss_cold, driver_x_rise broken), x_caps (11.9 %,
   SFDR broken) and x_caps_pullups (34.9 %, skew and SFDR broken).
@@ -152,8 +169,7 @@ A cure would need the dip and the crossing below nUt at -40 C together, without 
 on X. Within this pair that means a cancelling charge that arrives with the making gate's,
 not an inverter later, and a crossing held under about 15 mV at every corner.
 
-The adopted capacitor does not move OUTP's excursion (57.2 against 57.7 mV in the study), so
-no row is added on the settle bench's peak.
+Nothing adopted changes OUTP's excursion, so no row is added on the settle bench's peak.
 
 Tables
 ------

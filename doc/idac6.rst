@@ -393,8 +393,10 @@ stretch row has about 4 dB in hand. The macro's second harmonic, -52.5 dBc again
 is already in the settled output values, which bow by up to 0.11 LSB while the static INL at tt
 is 0.0004 LSB. A run that also saved the bias nodes (doc/sine.rst) shows VBC, the
 high-impedance IREF pin, swinging 62 mV peak to peak while the codes play, which points at the
-bias. No fix has been tried. The drivers' switching costs
-about 5.2 uA beyond the static supply current.
+bias. A MOS capacitor of 100 um2 on VBC lowers HD2 to -57.5 dBc and raises HD3 to -56.7 dBc
+(doc/handover.rst), but it was not adopted, because its devices reorder the mismatch draws of the
+bias rows and M2's 40-sample margin at slow then falls under its limit. The drivers' switching
+costs about 5.2 uA beyond the static supply current.
 
 .. image:: idac6/spectrum_tt.png
 
@@ -405,6 +407,8 @@ The table gives every row of signoff/idac6.toml at every corner, typed out by
 ``python3 doc/idac6_plots.py SPEC --values SPEC/values.csv RUN`` from the run named in it, whose
 run folders also gave the plots on this page.
 driver_crossing and driver_pair_current are unmet and stand in signoff/pending with their
-reasons (doc/drivers.rst).
+reasons (doc/drivers.rst). Both are out_of_reach rows, whose three records each are attempts of
+the handover study (doc/handover.rst). bias_margin_m1_mc_ff_hot and bias_margin_m2_mc_slow take
+40 mismatch samples at the corner where each margin is least.
 
 .. include:: idac6/rows.rst

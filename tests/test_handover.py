@@ -153,3 +153,33 @@ def test_carry_figures_take_the_larger_excursion(tmp_path, edge):
     assert abs(values[f"peak_mv_{edge}"]) > abs(values[f"peak_mv_{other}"])
     assert found["peak_mv"] == values[f"peak_mv_{edge}"]
     assert found["settle_ns"] == values["settle_ns"]
+
+
+# STUDY TABLES
+def study_script():
+    import importlib.util
+
+    path = Path(__file__).resolve().parent.parent / "doc" / "handover.py"
+    spec = importlib.util.spec_from_file_location("handover_study", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_study_tables_take_the_worst_run_and_count_failures(order):
+    study = study_script()
+    entries = dict(list({"tt": {"pair": 2.4}, "fast": {"pair": 0.4},
+                         "slow": {"error": "no edge"}}.items())[::order])
+    assert study.worst(entries, "pair", min) == "0.4 (fast), 1 failed"
+    assert study.worst(entries, "pair", max) == "2.4 (tt), 1 failed"
+    assert study.worst({"slow": {"error": "no edge"}}, "pair", min) == "no run"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_study_margins_read_only_their_corner(order):
+    study = study_script()
+    entries = dict(list({"slow 1": {"margin_m2_mv": 52.6}, "slow 2": {"margin_m2_mv": 61.0},
+                         "ff_hot 1": {"margin_m2_mv": 10.0}}.items())[::order])
+    assert study.margins(entries, "margin_m2_mv", "slow") == "52.6 (sample 1)"
+    assert study.margins({"slow 1": {"error": "x"}}, "margin_m2_mv", "slow") == "no run"
