@@ -1,25 +1,25 @@
 .. Written by doc/handover.py; change the script and run it again, not this page.
 
-From ``python3 doc/handover.py --workers 7`` at commit 58c8107, on the extracted cells of the sign-off run left in build/signoff/idac6/netlists, in 26 minutes.
+From ``python3 doc/handover.py --workers 6`` at commit 87719e7, on the extracted cells of the sign-off run left in build/signoff/idac6/netlists, in 18 minutes.
 
 Summary
 -------
 
-Each entry is the worst over the corners of signoff/idac6.toml, with the corner that gave it; the margins are the least of 40 mismatch samples at their corner, with the sample, and HD2 and SFDR are read at tt. The last column is the gate area that the candidate adds (um2).
+Each entry is the worst over the corners of signoff/idac6.toml, with the corner that gave it, and the number of corners whose run failed; the margins are the least of 40 mismatch samples at their corner, with the sample, and HD2 and SFDR are read at tt. The last column is the gate area that the candidate adds (um2).
 
-==============  ============================  ==========================  ===========================  ========================  ======================  ==================  ==================  =================  ================  =================  =========  ==========  =========
-candidate       dip b5 (mV)                   pair b5 (%)                 pair b0 (%)                  cross margin (mV)         spread (ps)             OUTP peak (mV)      glitch up (fC)      settle (ns)        M1 ff_hot (mV)    M2 slow (mV)       HD2 (dBc)  SFDR (dBc)  gate area
-==============  ============================  ==========================  ===========================  ========================  ======================  ==================  ==================  =================  ================  =================  =========  ==========  =========
-as_built        128.2 (ff_rc_slow)            0.4 (ff_rc_slow)            0.5 (fast)                   -154.2 (ff_hot)           30.6 (ss_cold)          -57.7 (ff_rc_slow)  -4.92 (ff_rc_slow)  8.18 (ss_cold)     55.7 (sample 14)  52.6 (sample 18)   -51.8      49.16       0
-cancel          67.2 (ss_cold)                16.2 (ss_cold)              23.7 (ss_cold)               -174.3 (ff_hot)           44.3 (ss_rc_fast)       -46.1 (fs)          -5.17 (ff_rc_slow)  7.82 (ff_rc_slow)  55.7 (sample 14)  52.6 (sample 18)   -51.3      49.19       48
-rail            108.3 (ff_rc_slow), 4 failed  7.2 (ff_rc_slow), 4 failed  8.9 (ff_rc_slow), 4 failed   -88.3 (ff_hot), 4 failed  168.2 (tt), 4 failed    -43.7 (ff_rc_slow)  -5.85 (fs)          14.88 (ss_cold)    55.7 (sample 14)  52.6 (sample 18)   -51.3      49.17       0
-rail_half       97.0 (ff_rc_slow), 2 failed   7.9 (ff_rc_slow), 2 failed  14.3 (ff_rc_slow), 2 failed  -55.1 (ff_hot), 2 failed  172.2 (slow), 2 failed  -24.0 (ff_rc_slow)  -7.30 (fs)          12.15 (ss_cold)    55.4 (sample 14)  22.3 (sample 18)   -51.1      49.18       -33
-half            82.4 (ff_rc_slow)             3.0 (ff_rc_slow)            3.2 (fast)                   -120.7 (ff_hot)           59.8 (ss_cold)          -33.8 (ff_rc_slow)  -6.53 (ss_cold)     7.69 (ss_cold)     55.4 (sample 14)  22.3 (sample 18)   -52.2      49.16       -33
-wells           148.1 (ff_rc_slow)            0.2 (ff_hot)                0.3 (ff_hot)                 -150.4 (ff_hot)           30.6 (ss_cold)          -71.6 (ff_rc_slow)  -4.89 (ff_rc_slow)  8.69 (ss_rc_fast)  56.0 (sample 14)  132.3 (sample 18)  -49.1      49.08       0
-vbc_cap         124.4 (fast)                  0.5 (fast)                  0.5 (fast)                   -154.2 (ff_hot)           30.6 (ss_cold)          -57.2 (fast)        -5.10 (ss_cold)     8.10 (ss_cold)     55.7 (sample 14)  52.6 (sample 18)   -57.5      49.18       100
-x_caps          19.9 (ss_cold)                17.6 (ff_rc_slow)           11.9 (ff_rc_slow)            -156.0 (ff_hot)           29.9 (ss_cold)          -45.3 (fast)        -10.26 (ss_cold)    12.96 (ss_cold)    55.7 (sample 14)  52.6 (sample 18)   -43.2      43.15       554
-x_caps_pullups  22.4 (ss_cold)                38.6 (ss_cold)              34.9 (ff_rc_slow)            -121.3 (ff_hot)           37.4 (ss_cold)          -46.6 (fast)        -13.00 (ss_cold)    15.05 (ss_cold)    55.7 (sample 14)  52.6 (sample 18)   -43.2      43.19       554
-==============  ============================  ==========================  ===========================  ========================  ======================  ==================  ==================  =================  ================  =================  =========  ==========  =========
+==============  ============================  ==========================  ===========================  ========================  ===================  =====================  ======================  ==================  ==================  =================  ================  =================  =========  ==========  =========
+candidate       dip b5 (mV)                   pair b5 (%)                 pair b0 (%)                  cross margin (mV)         X rise (mV)          skew (ps)              spread (ps)             OUTP peak (mV)      glitch up (fC)      settle (ns)        M1 ff_hot (mV)    M2 slow (mV)       HD2 (dBc)  SFDR (dBc)  gate area
+==============  ============================  ==========================  ===========================  ========================  ===================  =====================  ======================  ==================  ==================  =================  ================  =================  =========  ==========  =========
+as_built        128.2 (ff_rc_slow)            0.4 (ff_rc_slow)            0.5 (fast)                   -154.2 (ff_hot)           13.4 (ss_cold)       28.0 (ss_cold)         30.6 (ss_cold)          -57.7 (ff_rc_slow)  -4.92 (ff_rc_slow)  8.18 (ss_cold)     55.7 (sample 14)  52.6 (sample 18)   -51.8      49.16       0
+cancel          67.2 (ss_cold)                16.2 (ss_cold)              23.7 (ss_cold)               -174.3 (ff_hot)           68.9 (ff_rc_slow)    29.0 (ss_cold)         44.3 (ss_rc_fast)       -46.1 (fs)          -5.17 (ff_rc_slow)  7.82 (ff_rc_slow)  55.7 (sample 14)  52.6 (sample 18)   -51.3      49.19       48
+rail            108.3 (ff_rc_slow), 4 failed  7.2 (ff_rc_slow), 4 failed  8.9 (ff_rc_slow), 4 failed   -88.3 (ff_hot), 4 failed  11.9 (sf), 4 failed  87.1 (tt), 4 failed    168.2 (tt), 4 failed    -43.7 (ff_rc_slow)  -5.85 (fs)          14.88 (ss_cold)    55.7 (sample 14)  52.6 (sample 18)   -51.3      49.17       0
+rail_half       97.0 (ff_rc_slow), 2 failed   7.9 (ff_rc_slow), 2 failed  14.3 (ff_rc_slow), 2 failed  -55.1 (ff_hot), 2 failed  6.3 (tt), 2 failed   93.7 (slow), 2 failed  172.2 (slow), 2 failed  -24.0 (ff_rc_slow)  -7.30 (fs)          12.15 (ss_cold)    55.4 (sample 14)  22.3 (sample 18)   -51.1      49.18       -33
+half            82.4 (ff_rc_slow)             3.0 (ff_rc_slow)            3.2 (fast)                   -120.7 (ff_hot)           8.0 (ss_cold)        26.8 (ss_cold)         59.8 (ss_cold)          -33.8 (ff_rc_slow)  -6.53 (ss_cold)     7.69 (ss_cold)     55.4 (sample 14)  22.3 (sample 18)   -52.2      49.16       -33
+wells           148.1 (ff_rc_slow)            0.2 (ff_hot)                0.3 (ff_hot)                 -150.4 (ff_hot)           15.3 (ff_hot)        28.0 (ss_cold)         30.6 (ss_cold)          -71.6 (ff_rc_slow)  -4.89 (ff_rc_slow)  8.69 (ss_rc_fast)  56.0 (sample 14)  132.3 (sample 18)  -49.1      49.08       0
+vbc_cap         124.4 (fast)                  0.5 (fast)                  0.5 (fast)                   -154.2 (ff_hot)           13.1 (ss_cold)       28.0 (ss_cold)         30.6 (ss_cold)          -57.2 (fast)        -5.10 (ss_cold)     8.10 (ss_cold)     55.7 (sample 14)  52.6 (sample 18)   -57.5      49.18       100
+x_caps          19.9 (ss_cold)                17.6 (ff_rc_slow)           11.9 (ff_rc_slow)            -156.0 (ff_hot)           0.8 (ss_cold)        28.0 (ss_cold)         29.9 (ss_cold)          -45.3 (fast)        -10.26 (ss_cold)    12.96 (ss_cold)    55.7 (sample 14)  52.6 (sample 18)   -43.2      43.15       554
+x_caps_pullups  22.4 (ss_cold)                38.6 (ss_cold)              34.9 (ff_rc_slow)            -121.3 (ff_hot)           0.9 (ss_cold)        36.8 (ss_cold)         37.4 (ss_cold)          -46.6 (fast)        -13.00 (ss_cold)    15.05 (ss_cold)    55.7 (sample 14)  52.6 (sample 18)   -43.2      43.19       554
+==============  ============================  ==========================  ===========================  ========================  ===================  =====================  ======================  ==================  ==================  =================  ================  =================  =========  ==========  =========
 
 Candidates
 ----------
