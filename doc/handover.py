@@ -19,16 +19,30 @@ from santile.analysis import spice  # noqa: E402
 from santile.errors import ParameterError, SimulationError  # noqa: E402
 from santile.idac6 import handover  # noqa: E402
 from santile.idac6.handover import Candidate  # noqa: E402
+from santile.measure import datasheet  # noqa: E402
 from santile.measure.pages import revision, table  # noqa: E402
 
 COMMAND = "python3 doc/handover.py"
 PAGE = ROOT / "doc" / "handover_tables.rst"
+RECORDS = ROOT / "doc" / "handover"
 CONFIG = ROOT / "signoff" / "idac6.toml"
 EXTRACTED = ROOT / "build" / "signoff" / "idac6" / "netlists"
 FOLDER = ROOT / "build" / "handover"
 SAMPLES = 40
 SINE_CORNER = "tt"
 UNITS = 63
+
+# ROWS THAT EVERY CANDIDATE IS HELD TO
+# row of signoff/idac6.toml, the study's bench and figure; the margins take the corner of the row
+JUDGED = (("driver_pair_current", "drivers", "pair_pct"),
+          ("driver_crossing", "drivers", "cross_margin_mv"),
+          ("driver_x_rise", "drivers", "x_rise_mv"),
+          ("driver_skew", "drivers", "skew_ps"),
+          ("driver_spread", "drivers", "spread_ps"),
+          ("settling", "settle", "settle_ns"),
+          ("bias_margin_m1_mc_ff_hot", "bias", "margin_m1_mv"),
+          ("bias_margin_m2_mc_slow", "bias", "margin_m2_mv"),
+          ("sfdr", "sine", "sfdr_dbc"))
 
 # CANDIDATES
 CANDIDATES = (
@@ -179,6 +193,52 @@ def corner_rows(candidate, results, corners):
     return rows
 
 
+# ROWS
+def judge(found, rows):
+    """Each judged row's worst figure over the candidate's runs, where it came from, and whether
+    it holds; a row with a failed run or no run is missed."""
+    verdicts = []
+    for name, kind, figure in JUDGED:
+        spec = rows[name]
+        low, high = spec.get("min"), spec.get("max")
+        entries = found.get(kind, {})
+        if kind == "bias":
+            corner = spec["corners"][0]
+            entries = {where: values for where, values in entries.items()
+                       if where.startswith(corner + " ")}
+        failed = [where for where, values in entries.items() if "error" in values]
+        values = [(values[figure], where) for where, values in entries.items()
+                  if "error" not in values]
+        if not values:
+            verdicts.append((name, None, "no run", False))
+            continue
+        value, where = (min if low is not None else max)(values, key=lambda item: item[0])
+        holds = not failed and (low is None or value >= low) and (high is None or value <= high)
+        if failed:
+            where += f", no figure at {len(failed)} of {len(entries)} runs"
+        verdicts.append((name, value, where, holds))
+    return verdicts
+
+
+def record(candidate, results, corners, rows, made):
+    """One attempt as the out_of_reach records cite it."""
+    title = f"Handover attempt {candidate.key}: {candidate.title}"
+    out = [f".. Written by doc/handover.py; change the script and run it again, not this page.\n",
+           f"{title}\n{'=' * len(title)}\n",
+           f"From ``{COMMAND}`` at {made}, on the extracted cells of a sign-off run; the note "
+           f"is doc/handover.rst. Gate area added: {candidate.gate_area:.0f} um2.\n"]
+    verdicts = judge(results[candidate.key], rows)
+    out.append(table(["row", "limit", "worst", "where", "holds"],
+                     [[name, datasheet.bound(rows[name]),
+                       "-" if value is None else f"{value:.2f}", where, "yes" if holds else "no"]
+                      for name, value, where, holds in verdicts]))
+    out.append(table(["corner", "dip b5 (mV)", "dip b0 (mV)", "pair b5 (%)", "pair b0 (%)",
+                      "cross margin (mV)", "skew (ps)", "spread (ps)", "OUTP peak (mV)",
+                      "glitch up (fC)", "glitch down (fC)", "settle (ns)"],
+                     corner_rows(candidate, results, corners)))
+    return "\n".join(out)
+
+
 # PAGE
 def page(candidates, results, corners, made, seconds, workers):
     out = [".. Written by doc/handover.py; change the script and run it again, not this page.\n"]
@@ -229,7 +289,13 @@ def main():
         return
     PAGE.write_text(page(candidates, results, corners, made, time.monotonic() - start,
                          arguments.workers))
-    print(f"wrote {PAGE.relative_to(ROOT)}")
+    rows = datasheet.limits(CONFIG)
+    RECORDS.mkdir(exist_ok=True)
+    for candidate in candidates:
+        (RECORDS / f"{candidate.key}.rst").write_text(record(candidate, results, corners, rows,
+                                                              made))
+    print(f"wrote {PAGE.relative_to(ROOT)} and {len(candidates)} records in "
+          f"{RECORDS.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -183,3 +183,55 @@ def test_study_margins_read_only_their_corner(order):
                          "ff_hot 1": {"margin_m2_mv": 10.0}}.items())[::order])
     assert study.margins(entries, "margin_m2_mv", "slow") == "52.6 (sample 1)"
     assert study.margins({"slow 1": {"error": "x"}}, "margin_m2_mv", "slow") == "no run"
+
+
+ROWS = {"driver_pair_current": {"min": 50}, "driver_crossing": {"min": 0},
+        "driver_x_rise": {"max": 50}, "driver_skew": {"max": 30}, "driver_spread": {"max": 45},
+        "settling": {"max": 50}, "bias_margin_m1_mc_ff_hot": {"min": 50, "corners": ["ff_hot"]},
+        "bias_margin_m2_mc_slow": {"min": 50, "corners": ["slow"]}, "sfdr": {"min": 45}}
+
+
+def found(pair=(50.01, 60.0), x_rise=(49.99, 10.0), m2=(50.01, 70.0), failed=False):
+    drivers = {corner: {"pair_pct": p, "cross_margin_mv": 1.0, "x_rise_mv": x, "skew_ps": 1.0,
+                        "spread_ps": 1.0} for corner, p, x in zip(("tt", "fast"), pair, x_rise)}
+    if failed:
+        drivers["slow"] = {"error": "no edge"}
+    bias = {"slow 1": {"margin_m1_mv": 10.0, "margin_m2_mv": m2[0]},
+            "slow 2": {"margin_m1_mv": 10.0, "margin_m2_mv": m2[1]},
+            "ff_hot 1": {"margin_m1_mv": 60.0, "margin_m2_mv": 10.0}}
+    return {"drivers": drivers, "settle": {"tt": {"settle_ns": 8.0}}, "bias": bias,
+            "sine": {"tt": {"sfdr_dbc": 49.2}}}
+
+
+def verdicts(values):
+    return {name: (value, where, holds)
+            for name, value, where, holds in study_script().judge(values, ROWS)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_judged_rows_just_inside_their_limits_hold(order):
+    judged = verdicts(found(pair=(50.01, 60.0)[::order], x_rise=(49.99, 10.0)[::order],
+                            m2=(50.01, 70.0)[::order]))
+    assert all(holds for _, _, holds in judged.values())
+    assert judged["driver_pair_current"][0] == 50.01
+    assert judged["driver_x_rise"][0] == 49.99
+    # the ff_hot sample of M2 is not the slow row's
+    assert judged["bias_margin_m2_mc_slow"][0] == 50.01
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_judged_rows_just_past_their_limits_miss(order):
+    judged = verdicts(found(pair=(49.99, 60.0)[::order], x_rise=(50.01, 10.0)[::order],
+                            m2=(49.99, 70.0)[::order]))
+    for name in ("driver_pair_current", "driver_x_rise", "bias_margin_m2_mc_slow"):
+        assert not judged[name][2], name
+    assert judged["driver_skew"][2]
+
+
+def test_a_failed_or_missing_run_misses_the_row():
+    judged = verdicts(found(failed=True))
+    assert not judged["driver_pair_current"][2]
+    assert "no figure at 1 of 3 runs" in judged["driver_pair_current"][1]
+    values = found()
+    del values["sine"]
+    assert verdicts(values)["sfdr"] == (None, "no run", False)
