@@ -117,7 +117,13 @@ R8 were found on the first landed layout.
        settle bench runs the mid-scale carry both ways on the extracted macro
        and prints the MSB's gate crossing on each edge: 11 to 50 mV over the
        corners of signoff/idac6.toml, with OUTP settled in at most 8.25 ns
-       and glitch charges of -5.22 to 2.83 fC (IDAC6 settling, Results).
+       and glitch charges of -5.22 to 2.83 fC (IDAC6 settling, Results). The
+       clean-clone CI run at cce320f reads the same: settling 6.85 to
+       8.25 ns, the higher crossing 13.8 to 50.3 mV by corner, glitch
+       charges -5.22 to 2.83 fC, and OUTP's largest excursion -58.0 mV (fast,
+       up edge), which the handover study traces to the switch gates'
+       coupling and which none of its adoptable candidates lowers
+       (doc/handover.rst).
    * - R6. The stretch SFDR row ran at three corners, and CI time had no
        budget.
      - The locked sfdr row named no corners, so a 256-code transient of 2 to

@@ -20,7 +20,7 @@
    * - dnl
      - at most 0.5
      - LSB
-     - CI at f58f134
+     - CI at cce320f
      - 0
      - 0.0001
      - 0
@@ -33,7 +33,7 @@
    * - dnl_mc
      - at most 0.5
      - LSB
-     - CI at f58f134
+     - CI at cce320f
      - 0.2872 (40)
      -
      -
@@ -46,7 +46,7 @@
    * - inl
      - at most 0.5
      - LSB
-     - CI at f58f134
+     - CI at cce320f
      - 0.0004
      - 0.0009
      - 0.0004
@@ -59,7 +59,7 @@
    * - inl_mc
      - at most 0.5
      - LSB
-     - CI at f58f134
+     - CI at cce320f
      - 0.1448 (40)
      -
      -
@@ -72,7 +72,7 @@
    * - full_scale
      - 60.8 to 67.2
      - uA
-     - CI at f58f134
+     - CI at cce320f
      - 63.982
      - 64.001
      - 64.004
@@ -85,7 +85,7 @@
    * - supply
      - at most 80
      - uA
-     - CI at f58f134
+     - CI at cce320f
      - 63.991
      - 64.091
      - 64.02
@@ -98,7 +98,7 @@
    * - rout
      - at least 50
      - MOhm
-     - CI at f58f134
+     - CI at cce320f
      - 673.6
      - 396.35
      - 744.38
@@ -111,7 +111,7 @@
    * - settling
      - at most 50
      - ns
-     - CI at f58f134
+     - CI at cce320f
      - 7.479
      - 8.242
      - 6.86
@@ -124,7 +124,7 @@
    * - sfdr (stretch)
      - at least 45
      - dBc
-     - CI at f58f134
+     - CI at cce320f
      - 49.165
      -
      -
@@ -137,7 +137,7 @@
    * - area
      - at most 20000
      - um2
-     - CI at f58f134
+     - CI at cce320f
      - 14114
      -
      -
@@ -150,7 +150,7 @@
    * - mirror_ratio (stretch)
      - -1 to 1
      - %
-     - CI at f58f134
+     - CI at cce320f
      - -0.2447
      - -0.98407
      - 0.065851
@@ -163,7 +163,7 @@
    * - mirror_ratio_sigma (stretch)
      - at most 1
      - %
-     - CI at f58f134
+     - CI at cce320f
      - 0.71894
      -
      -
@@ -176,7 +176,7 @@
    * - cascoded_mirror_rout (stretch)
      - at least 50
      - MOhm
-     - CI at f58f134
+     - CI at cce320f
      - 165.86
      - 86.022
      - 185.37
@@ -189,7 +189,7 @@
    * - cascoded_mirror_ratio (stretch)
      - -1 to 1
      - %
-     - CI at f58f134
+     - CI at cce320f
      - -0.0034494
      - -0.034922
      - 0.027249
@@ -202,7 +202,7 @@
    * - cascoded_mirror_ratio_sigma (stretch)
      - at most 1
      - %
-     - CI at f58f134
+     - CI at cce320f
      - 0.72495
      -
      -
@@ -215,7 +215,7 @@
    * - pair_offset (stretch)
      - -0.1 to 0.1
      - mV
-     - CI at f58f134
+     - CI at cce320f
      - 0
      -
      -
@@ -228,7 +228,7 @@
    * - pair_offset_sigma (stretch)
      - at most 3
      - mV
-     - CI at f58f134
+     - CI at cce320f
      - 2.1118
      -
      -
@@ -241,7 +241,7 @@
    * - array_unit_error (stretch)
      - -1 to 1
      - %
-     - CI at f58f134
+     - CI at cce320f
      - -0.041941
      - -0.023918
      - -0.052115
@@ -254,7 +254,7 @@
    * - array_unit_sigma (stretch)
      - at most 1.2
      - %
-     - CI at f58f134
+     - CI at cce320f
      - 1.04
      -
      -
@@ -267,7 +267,7 @@
    * - bias_margin_m1
      - at least 50
      - mV
-     - CI at f58f134
+     - CI at cce320f
      - 75.247
      - 87.667
      - 60.658
@@ -280,7 +280,7 @@
    * - bias_margin_m2
      - at least 50
      - mV
-     - CI at f58f134
+     - CI at cce320f
      - 256.06
      - 61.313
      - 447.5
@@ -293,7 +293,7 @@
    * - bias_margin_m1_mc
      - at least 50
      - mV
-     - CI at f58f134
+     - CI at cce320f
      - 71.48 (40)
      -
      -
@@ -306,9 +306,35 @@
    * - bias_margin_m2_mc
      - at least 50
      - mV
-     - CI at f58f134
+     - CI at cce320f
      - 246.8 (40)
      -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+   * - bias_margin_m1_mc_ff_hot
+     - at least 50
+     - mV
+     - CI at cce320f
+     -
+     -
+     -
+     -
+     - 55.704 (40)
+     -
+     -
+     -
+     -
+   * - bias_margin_m2_mc_slow
+     - at least 50
+     - mV
+     - CI at cce320f
+     -
+     - 52.614 (40)
      -
      -
      -
@@ -319,7 +345,7 @@
    * - bias_current
      - at most 4
      - uA
-     - CI at f58f134
+     - CI at cce320f
      - 3.9005e-05
      - 0.075154
      - 4.065e-05
@@ -332,7 +358,7 @@
    * - bias_rout
      - at least 50
      - MOhm
-     - CI at f58f134
+     - CI at cce320f
      - 636.38
      - 416.98
      - 586.02
@@ -345,7 +371,7 @@
    * - driver_crossing
      - at least 0
      - mV
-     - CI at f58f134
+     - CI at cce320f
      - -99.754
      - -108.49
      - -113.76
@@ -358,7 +384,7 @@
    * - driver_x_rise
      - at most 50
      - mV
-     - CI at f58f134
+     - CI at cce320f
      - 12.213
      - 13.423
      - 10.549
@@ -371,7 +397,7 @@
    * - driver_pair_current
      - at least 50
      - %
-     - CI at f58f134
+     - CI at cce320f
      - 2.432
      - 8.818
      - 0.409
@@ -384,7 +410,7 @@
    * - driver_skew
      - at most 30
      - ps
-     - CI at f58f134
+     - CI at cce320f
      - 13.01
      - 17.846
      - 3.475
@@ -397,7 +423,7 @@
    * - driver_spread
      - at most 45
      - ps
-     - CI at f58f134
+     - CI at cce320f
      - 16.186
      - 29.49
      - 10.375
@@ -410,7 +436,7 @@
    * - startup_time
      - at most 5000
      - ns
-     - CI at f58f134
+     - CI at cce320f
      - 1498
      - 1702.3
      - 1335.1
@@ -423,7 +449,7 @@
    * - startup_pins
      - at least 0
      - mV
-     - CI at f58f134
+     - CI at cce320f
      - 287.57
      - 284.73
      - 289.51
@@ -436,7 +462,7 @@
    * - sine_supply
      - at most 80
      - uA
-     - CI at f58f134
+     - CI at cce320f
      - 69.205
      -
      -
