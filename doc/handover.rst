@@ -71,7 +71,10 @@ of signoff/idac6.toml:
   settling time;
 
 and, at tt, the sine bench for HD2 and SFDR, and at ff_hot and slow the bias bench over 40
-mismatch samples for M1's and M2's least margins. The added devices carry no DC current, so the
+mismatch samples for M1's and M2's least margins. It writes the tables at the end of this page
+and one record a candidate in doc/handover/, which holds the candidate against the driver,
+settling, margin and SFDR rows of signoff/idac6.toml with its worst figure for each; the two
+out_of_reach rows cite three of these records each. The added devices carry no DC current, so the
 bias bench sees only a candidate's edits of the switch pairs. The macro of the study has no
 top-level wiring; its as-built line reads within 0.2 ns, 0.3 mV and 0.2 fC of the sign-off's
 settle figures on the extracted macro (tt: 7.35 against 7.48 ns, -54.3 against -54.5 mV,
