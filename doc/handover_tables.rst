@@ -1,6 +1,6 @@
 .. Written by doc/handover.py; change the script and run it again, not this page.
 
-From ``python3 doc/handover.py --workers 6`` at commit 87719e7, on the extracted cells of the sign-off run left in build/signoff/idac6/netlists, in 18 minutes.
+From ``python3 doc/handover.py --workers 7`` at commit 5d71f2c, on the extracted cells of the sign-off run left in build/signoff/idac6/netlists, in 16 minutes.
 
 Summary
 -------

@@ -42,8 +42,8 @@ drivers, the targets of their rows and the figures of the driver bench (benches/
 typed out by benches/drivers_deck.py and read by benches/drivers_post.py). doc/handover.rst
 studies the switch pair's handover, the dip of X and the pair current on every edge, with the
 candidates that were tried and their figures at every corner; `python3 doc/handover.py
---workers 6`, run after a sign-off has left the extracted cells in build/signoff/idac6/netlists,
-writes its tables (18 minutes on six cores, at 87719e7). xschem/idac6.sch is
+--workers 7`, run after a sign-off has left the extracted cells in build/signoff/idac6/netlists,
+writes its tables and one record an attempt in doc/handover/ (16 minutes on seven cores, at 5d71f2c). xschem/idac6.sch is
 the macro's schematic from its cells' symbols, and santile/idac6/macro.py draws its layout.
 doc/idac6.rst is the macro's datasheet; `python3 doc/idac6_plots.py` (which needs matplotlib, not part of CI) draws its plots and its table of every row from a sign-off run. The static bench (benches/static.sp, read by
 benches/static_post.py) sweeps every code in one DC sweep; doc/static_speed.rst records a faster
