@@ -58,7 +58,8 @@ The study
 ---------
 
 ``python3 doc/handover.py --workers N`` runs every candidate after a sign-off run has left the
-extracted cells in build/signoff/idac6/netlists. It takes the extracted array, bias, switch
+extracted cells in build/signoff/idac6/netlists (for the tables below, the sign-off run at
+89cbdcb, whose layouts and schematics no later commit changes). It takes the extracted array, bias, switch
 pairs and drivers, and applies each candidate as an edit of those netlists or as kit devices
 added at schematic level (no wiring of their own). For each candidate it runs, at every corner
 of signoff/idac6.toml:
