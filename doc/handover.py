@@ -80,18 +80,18 @@ def job(kind, candidate, corner, seed, extracted, kit):
     try:
         if kind == "drivers":
             lines = handover.driver_deck(candidate, extracted, corner, models, drivers_deck.deck())
-            handover.simulate(folder, lines, kit)
+            spice.run_deck(lines, folder, (), kit, "run.sp")
             return handover.driver_figures(folder / "drivers.txt")
         if kind in ("settle", "sine"):
             deck = (ROOT / "benches" / f"{kind}.sp").read_text()
             lines = handover.macro_deck(candidate, extracted, corner, models, deck)
-            handover.simulate(folder, lines, kit)
+            spice.run_deck(lines, folder, (), kit, "run.sp")
             if kind == "settle":
                 return handover.carry_figures(folder / "settle.txt")
             return handover.sine_figures(folder / "sine.txt")
         deck = (ROOT / "benches" / "bias.sp").read_text()
         lines = handover.bias_deck(candidate, extracted, corner, models, deck, seed)
-        return handover.simulate(folder, lines, kit, ("margin_m1_mv", "margin_m2_mv"))
+        return spice.run_deck(lines, folder, ("margin_m1_mv", "margin_m2_mv"), kit, "run.sp")
     except (SimulationError, ParameterError) as error:
         return {"error": str(error).splitlines()[0][:200]}
 

@@ -148,21 +148,27 @@ def header(point, title, library=None):
 def run(netlist, control, point, folder, expect, title="santile run", kit=None, library=None):
     """One ngspice run in its own folder; every name in expect must come back as a number.
     library names a section of the kit's MOS corner file in place of the point's own."""
+    lines = [*header(point, title, library), *netlist, ".control", "set num_threads=1", "set numdgt=10",
+             *control, ".endc", ".end"]
+    return run_deck(lines, folder, expect, kit)
+
+
+def run_deck(lines, folder, expect=(), kit=None, name="deck.sp"):
+    """A whole deck run by ngspice in its own, emptied folder on one thread, with the kit's
+    .spiceinit; every name in expect must come back as a number."""
     kit = kit or kits.load()
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    lines = [*header(point, title, library), *netlist, ".control", "set num_threads=1", "set numdgt=10",
-             *control, ".endc", ".end"]
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    (folder / name).write_text("\n".join(lines) + "\n")
     shutil.copy(kit.path("ngspice") / ".spiceinit", folder / ".spiceinit")
 
     executable = shutil.which("ngspice")
     if not executable:
         raise SimulationError("ngspice is not on PATH")
     env = {**os.environ, "PDK_ROOT": str(kit.root.parent), "PDK": kit.name, "OMP_NUM_THREADS": "1"}
-    result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=env,
+    result = subprocess.run([executable, "-b", name], cwd=folder, env=env,
                             capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     return parse(result.returncode, result.stdout, result.stderr, expect, folder)

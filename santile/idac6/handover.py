@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -240,26 +237,6 @@ def bias_deck(candidate, extracted, corner, models, deck, seed):
     carry no DC current, so only the edits of the cells reach it."""
     return [*header(corner, models, mismatch=True, seed=seed), *candidate.cells(extracted),
             *bench_body(deck)]
-
-
-# RUNS
-def simulate(folder, lines, kit, expect=()):
-    """One ngspice run in its own folder, on one thread; returns the printed values."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    shutil.copy(kit.path("ngspice") / ".spiceinit", folder / ".spiceinit")
-    executable = shutil.which("ngspice")
-    if not executable:
-        raise SimulationError("ngspice is not on PATH")
-    environment = {**os.environ, "PDK_ROOT": str(kit.root.parent), "PDK": kit.name,
-                   "OMP_NUM_THREADS": "1"}
-    result = subprocess.run([executable, "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    return spice.parse(result.returncode, result.stdout, result.stderr, expect, folder)
 
 
 # FIGURES
