@@ -27,6 +27,7 @@ PAGE = ROOT / "doc" / "handover_tables.rst"
 RECORDS = ROOT / "doc" / "handover"
 CONFIG = ROOT / "signoff" / "idac6.toml"
 EXTRACTED = ROOT / "build" / "signoff" / "idac6" / "netlists"
+TOP = ROOT / "build" / "netlist" / "idac6.spice"
 FOLDER = ROOT / "build" / "handover"
 SAMPLES = 40
 SINE_CORNER = "tt"
@@ -73,7 +74,7 @@ CANDIDATES = (
 
 
 # RUNS
-def job(kind, candidate, corner, seed, extracted, kit):
+def job(kind, candidate, corner, seed, extracted, top, kit):
     """One run; an error is recorded as the run's result, not raised, so that it is tabled."""
     folder = FOLDER / candidate.key / kind / (corner.name if seed is None else f"{corner.name}_{seed}")
     models = kit.path("ngspice") / "models"
@@ -84,7 +85,7 @@ def job(kind, candidate, corner, seed, extracted, kit):
             return handover.driver_figures(folder / "drivers.txt")
         if kind in ("settle", "sine"):
             deck = (ROOT / "benches" / f"{kind}.sp").read_text()
-            lines = handover.macro_deck(candidate, extracted, corner, models, deck)
+            lines = handover.macro_deck(candidate, extracted, top, corner, models, deck)
             spice.run_deck(lines, folder, (), kit, "run.sp")
             if kind == "settle":
                 return handover.carry_figures(folder / "settle.txt")
@@ -99,6 +100,7 @@ def job(kind, candidate, corner, seed, extracted, kit):
 def run_all(candidates, corners, workers):
     kit = kits.load()
     extracted = handover.read_cells(EXTRACTED)
+    top = handover.schematic_top(TOP.read_text())
     by_name = {corner.name: corner for corner in corners}
     jobs = []
     for candidate in candidates:
@@ -109,7 +111,7 @@ def run_all(candidates, corners, workers):
             jobs += [("bias", candidate, by_name[corner_name], seed)
                      for seed in range(1, SAMPLES + 1)]
     with ProcessPoolExecutor(workers) as pool:
-        futures = [pool.submit(job, kind, candidate, corner, seed, extracted, kit)
+        futures = [pool.submit(job, kind, candidate, corner, seed, extracted, top, kit)
                    for kind, candidate, corner, seed in jobs]
         results = {}
         for (kind, candidate, corner, seed), future in zip(jobs, futures):

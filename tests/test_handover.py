@@ -235,3 +235,38 @@ def test_a_failed_or_missing_run_misses_the_row():
     values = found()
     del values["sine"]
     assert verdicts(values)["sfdr"] == (None, "no run", False)
+
+
+TOP = """* macro
+.subckt idac6 VDD VSS IREF D0 OUTP OUTN
+xbias VSS VBP IREF idac6_bias
+xdrivers VDD VSS D0 GP0 GN0 idac6_drivers
+.ends
+.subckt idac6_bias VSS VBP VBC
+.ends
+"""
+
+
+def test_the_macro_takes_the_schematics_wiring_and_the_candidates_devices():
+    top = handover.schematic_top(TOP)
+    assert top[0].startswith(".subckt idac6 ") and top[-1] == ".ends" and len(top) == 4
+    candidate = handover.Candidate("test", "test", rail=True, added=(handover.vbc_capacitor,))
+    lines = handover.macro_subcircuit(candidate, top)
+    assert "xdrivers VGH VDD VSS D0 GP0 GN0 idac6_drivers" in lines
+    assert lines[-3].startswith("XCV VSS IREF VSS VSS") and lines[-2] == "Vrail VGH 0 0.75"
+    assert lines[-1] == ".ends"
+    plain = handover.macro_subcircuit(handover.Candidate("plain", "plain"), top)
+    assert plain == top
+
+
+def test_a_schematic_without_the_macro_or_its_drivers_is_an_error():
+    with pytest.raises(ParameterError, match="no .subckt idac6"):
+        handover.schematic_top(TOP.replace(".subckt idac6 ", ".subckt other "))
+    with pytest.raises(ParameterError, match="no xdrivers VDD"):
+        handover.schematic_top(TOP.replace("xdrivers VDD", "xdrivers VSS"))
+
+
+def test_the_built_schematic_gives_the_macro():
+    path = Path(__file__).resolve().parent.parent / "build" / "netlist" / "idac6.spice"
+    top = handover.schematic_top(path.read_text())
+    assert sum(line.split()[-1] in handover.CELLS for line in top) == 4

@@ -46,20 +46,21 @@ def read_cells(folder):
     return cells
 
 
+PULLUP = re.compile(r"(?m)^X\S+ (?:[ab]m(\d+) G[PN]\1 VDD|VDD G[PN](\d+) [ab]m\2) VDD .*$")
+
+
 def pullups_on_rail(drivers, rail="VGH", bits=benches.BITS):
     """The NOR pull-ups, whose gates are on the other switch gate, take their supply from the
     rail, which becomes the first port. Extraction writes some of them drain first."""
     moved = {}
 
     def move(match):
-        bit = match.group("bit")
+        bit = match.group(1) or match.group(2)
         moved[bit] = moved.get(bit, 0) + 1
+        # the first VDD is the supply terminal in either order, the last the bulk
         return match.group(0).replace(" VDD ", f" {rail} ", 1)
 
-    source_last = (r"(?m)^X\S+ (?P<inner>[ab]m(?P<bit>\d+)) G[PN](?P=bit) VDD VDD ")
-    source_first = (r"(?m)^X\S+ VDD G[PN](?P<bit>\d+) [ab]m(?P=bit) VDD ")
-    text = re.sub(source_last, move, drivers)
-    text = re.sub(source_first, move, text)
+    text = PULLUP.sub(move, drivers)
     missing = [str(bit) for bit in range(bits) if moved.get(str(bit), 0) < 2]
     if missing:
         raise ParameterError(f"the drivers hold no pair of NOR pull-ups for bit "
@@ -70,7 +71,6 @@ def pullups_on_rail(drivers, rail="VGH", bits=benches.BITS):
     return text
 
 
-PULLUP = re.compile(r"(?m)^X\S+ (?:[ab]m(\d+) G[PN]\1 VDD|VDD G[PN](\d+) [ab]m\2) VDD .*$")
 SWITCH_DEVICE = re.compile(r"(?m)^(X\S+ OUT[PN] G[PN](\d+) X\2) VDD (sg13_lv_pmos .*)$")
 
 
@@ -209,27 +209,31 @@ def driver_deck(candidate, extracted, corner, models, deck):
     return [*header(corner, models), *candidate.cells(extracted), *added, *body]
 
 
-def macro_subcircuit(candidate, bits=benches.BITS):
-    """The macro as its schematic wires it, with the candidate's added devices inside."""
-    x = " ".join(f"X{bit}" for bit in range(bits))
-    gp = " ".join(f"GP{bit}" for bit in range(bits))
-    gn = " ".join(f"GN{bit}" for bit in range(bits))
-    d = " ".join(f"D{bit}" for bit in range(bits))
-    rail = "VGH " if candidate.rail else ""
-    lines = [f".subckt idac6 VDD VSS IREF {d} OUTP OUTN", "xbias VSS VBP IREF idac6_bias",
-             f"xarray VDD VSS VBP IREF {x} VBP idac6_array",
-             f"xswitches VDD VSS {x} {gp} {gn} OUTP OUTN idac6_switches",
-             f"xdrivers {rail}VDD VSS {d} {gp} {gn} idac6_drivers",
-             *candidate.devices(macro_nets)]
+def schematic_top(netlist):
+    """The macro's own subcircuit, as xschem wires it from the cells' symbols."""
+    found = re.search(r"(?ims)^\.subckt idac6 .*?^\.ends\b", netlist)
+    if not found:
+        raise ParameterError("the macro's schematic netlist holds no .subckt idac6")
+    lines = found.group(0).splitlines()
+    if not any(line.startswith("xdrivers VDD ") for line in lines):
+        raise ParameterError("the macro's schematic has no xdrivers VDD instance")
+    return lines
+
+
+def macro_subcircuit(candidate, top):
+    """The macro's schematic subcircuit with the candidate's added devices inside."""
+    lines = [line.replace("xdrivers VDD ", "xdrivers VGH VDD ", 1) if candidate.rail else line
+             for line in top[:-1]]
+    lines += candidate.devices(macro_nets)
     if candidate.rail:
         lines += rail_source(macro_nets)
-    return [*lines, ".ends"]
+    return [*lines, top[-1]]
 
 
-def macro_deck(candidate, extracted, corner, models, deck):
-    """A macro bench (settle or sine) on the macro built from the extracted cells."""
-    return [*header(corner, models), *candidate.cells(extracted), *macro_subcircuit(candidate),
-            *bench_body(deck)]
+def macro_deck(candidate, extracted, top, corner, models, deck):
+    """A macro bench (settle or sine) on the schematic's macro built from the extracted cells."""
+    return [*header(corner, models), *candidate.cells(extracted),
+            *macro_subcircuit(candidate, top), *bench_body(deck)]
 
 
 def bias_deck(candidate, extracted, corner, models, deck, seed):
