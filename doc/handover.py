@@ -97,6 +97,11 @@ def job(kind, candidate, corner, seed, extracted, top, kit):
         return {"error": str(error).splitlines()[0][:200]}
 
 
+def margin_corners(rows):
+    """The corner of each margin row that the study samples, by the bias bench's figure."""
+    return {figure: rows[name]["corners"][0] for name, kind, figure in JUDGED if kind == "bias"}
+
+
 def run_all(candidates, corners, workers):
     kit = kits.load()
     extracted = handover.read_cells(EXTRACTED)
@@ -107,7 +112,7 @@ def run_all(candidates, corners, workers):
         for corner in corners:
             jobs += [("drivers", candidate, corner, None), ("settle", candidate, corner, None)]
         jobs.append(("sine", candidate, by_name[SINE_CORNER], None))
-        for corner_name in handover.MARGIN_CORNERS.values():
+        for corner_name in margin_corners(datasheet.limits(CONFIG)).values():
             jobs += [("bias", candidate, by_name[corner_name], seed)
                      for seed in range(1, SAMPLES + 1)]
     with ProcessPoolExecutor(workers) as pool:
@@ -148,6 +153,7 @@ def margins(entries, name, corner):
 
 
 def summary_rows(candidates, results):
+    margin_at = margin_corners(datasheet.limits(CONFIG))
     rows = []
     for candidate in candidates:
         found = results[candidate.key]
@@ -164,8 +170,8 @@ def summary_rows(candidates, results):
                      worst(carry, "peak_mv", lambda found, key: max(found, key=lambda i: abs(i[0]))),
                      worst(carry, "glitch_fc_up", lambda found, key: max(found, key=lambda i: abs(i[0])), 2),
                      worst(carry, "settle_ns", max, 2),
-                     margins(found["bias"], "margin_m1_mv", handover.MARGIN_CORNERS["margin_m1_mv"]),
-                     margins(found["bias"], "margin_m2_mv", handover.MARGIN_CORNERS["margin_m2_mv"]),
+                     margins(found["bias"], "margin_m1_mv", margin_at["margin_m1_mv"]),
+                     margins(found["bias"], "margin_m2_mv", margin_at["margin_m2_mv"]),
                      sine.get("error") or number(sine["hd2_dbc"]),
                      sine.get("error") or number(sine["sfdr_dbc"], 2),
                      number(candidate.gate_area, 0)])

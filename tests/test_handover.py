@@ -270,3 +270,8 @@ def test_the_built_schematic_gives_the_macro():
     path = Path(__file__).resolve().parent.parent / "build" / "netlist" / "idac6.spice"
     top = handover.schematic_top(path.read_text())
     assert sum(line.split()[-1] in handover.CELLS for line in top) == 4
+
+
+def test_the_margin_runs_take_their_rows_corners():
+    assert study_script().margin_corners(ROWS) == {"margin_m1_mv": "ff_hot",
+                                                   "margin_m2_mv": "slow"}

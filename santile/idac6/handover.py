@@ -10,7 +10,6 @@ from santile.measure import edges, settle, spectrum
 CELLS = ("idac6_array", "idac6_bias", "idac6_switches", "idac6_drivers")
 STUDIED_BITS = (0, benches.BITS - 1)
 RAIL = 0.75                 # V, the gate high level of the reduced-swing candidates
-MARGIN_CORNERS = {"margin_m1_mv": "ff_hot", "margin_m2_mv": "slow"}
 
 
 # CORNER HEADER
