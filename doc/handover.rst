@@ -145,17 +145,20 @@ Every candidate meets as many driver rows as the design does now, none, and each
 moves the pair current breaks a row that the design meets today. vbc_cap keeps every row in the
 study and lowers HD2, so it was drawn: an NMOS of 20/5 um in two fingers beside the resistor,
 inside the bias cell's ptap ring, the cell growing from 13.72 by 22.78 to 19.70 by 23.65 um and
-the macro keeping its size. It passed drc, lvs and pex, and the sign-off's sine bench on the
-extracted macro read HD2 -57.95 against -52.65 dBc and HD3 -56.73 against -62.15 dBc.
+the macro keeping its size (``make all`` at commit fb3c9ab of a side clone, not merged). A whole
+``signoff run signoff/idac6.toml`` of that commit passed drc, lvs and pex, and its sine bench
+on the extracted macro read HD2 -57.95 dBc and HD3 -56.73 dBc, against -52.65 and -62.15 dBc
+for the same extracted deck with the capacitor's two devices deleted.
 
 It was not adopted, because bias_margin_m2_mc_slow then read 49.84 mV (slow, sample 28) against
 its 50 mV limit (``signoff sim signoff/idac6.toml bias --corner slow --samples 40`` on that
-drawing). The capacitor itself moves M2's margin at slow by 0.004 mV (61.309 against
-61.313 mV without mismatch). The two new devices come early in the bias netlist, so every
-device after them draws different mismatch values, and with the capacitor's devices moved to
-the end of the netlist sample 28 reads 64.00 mV again. The row is therefore a fair draw of a
+drawing at fb3c9ab). The capacitor itself moves M2's margin at slow by 0.004 mV (61.309 mV in
+that run against 61.313 mV in the sign-off at 89cbdcb, without mismatch). The two new devices
+come early in the bias netlist, so every device after them draws different mismatch values,
+and with the capacitor's devices moved to the end of the netlist sample 28 reads 64.00 mV again
+(one run of the bias deck of the same side clone at slow, sample 28). The row is therefore a fair draw of a
 margin that sits close to its limit: over the 40 samples of the as-built design M2 keeps
-59.3 mV on average with a sigma of 3.28 mV, 2.8 sigma above 50 mV. If the margin is normal with
+59.3 mV on average with a sigma of 3.28 mV (the sign-off at 89cbdcb), 2.8 sigma above 50 mV. If the margin is normal with
 that mean and sigma, a set of 40 samples holds a value under 50 mV about one time in twelve.
 A change to the IDAC6 netlist that keeps
 every row needs more room for M2 at slow first, a few millivolts taken from M1 at ff_hot by the
