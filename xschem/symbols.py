@@ -29,6 +29,8 @@ SYMBOLS = {
     "idac6": [("VDD", "top", "inout"), ("VSS", "bottom", "inout"), ("IREF", "left", "inout"),
               *((f"D{bit}", "left", "in") for bit in range(6)),
               ("OUTP", "right", "out"), ("OUTN", "right", "out")],
+    "r2r6_buffer": [("VDD", "top", "inout"), ("VSS", "bottom", "inout"), ("IREF", "left", "inout"),
+                    ("INP", "left", "in"), ("INN", "left", "in"), ("OUT", "right", "out")],
 }
 
 

@@ -16,15 +16,16 @@ def column_name(header):
     return match.group(1) if match else name
 
 
-def read_table(path, what):
-    """The columns by bare name (v(code) becomes code); what names the table in messages."""
+def read_table(path, what, least=2):
+    """The columns by bare name (v(code) becomes code), at least 'least' rows of them; what
+    names the table in messages."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise SimulationError(f"cannot read the {what} {path}: {error.strerror}") from None
     rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if len(rows) < 3:
+    if len(rows) < least + 1:
         raise SimulationError(f"{path} holds no header and rows of the {what}")
     names = [column_name(header) for header in rows[0][1]]
     for name in names:
