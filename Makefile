@@ -1,4 +1,4 @@
-# Layouts, netlists, checks and sign-off of the idac6 library.
+# Layouts, netlists, checks and sign-off of the idac6 and r2r6 libraries.
 
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
@@ -8,7 +8,7 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
 PYTHON ?= python3
 CELLS := idac6_unit idac6_array guard_ring_ptap guard_ring_ntap current_mirror_1x4 cascoded_mirror_1x4 \
-	matched_pair_n idac6_bias idac6_switches idac6_drivers idac6
+	matched_pair_n idac6_bias idac6_switches idac6_drivers idac6 r2r6_buffer
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard santile/*.py santile/*/*.py)
@@ -62,8 +62,13 @@ rules: $(GDS) | setup
 	  $(PYTHON) -m santile.rules.wide_space build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
+# every configuration in signoff/ whole, one after the other; any failure fails the target
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: setup layout netlist rings rules
-	signoff run signoff/idac6.toml
+	@status=0; for config in $(CONFIGS); do \
+	  echo "--- signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests

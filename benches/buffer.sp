@@ -76,6 +76,10 @@ let offset_mv = 1000*(v(out2) - v(inp2))
 print offset_mv
 
 * STEPS
+* The open-loop instance is switched off first: held open, it would drift through the record
+* and set the time step.
+alter vdd1 dc = 0
+alter iref1 dc = 0
 tran 0.5n 2100n
 wrdata steps.txt v(inp2) v(out2)
 .endc
