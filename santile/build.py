@@ -1,4 +1,4 @@
-"""Builds every layout of the idac6 signoff library; run as klayout -zz -r santile/build.py -rd out=DIR."""
+"""Builds every layout of the signoff libraries; run as klayout -zz -r santile/build.py -rd out=DIR."""
 
 import os
 import sys
@@ -11,6 +11,7 @@ from santile import kit as kits  # noqa: E402
 from santile.idac6 import array, bias, drivers, macro, switches  # noqa: E402
 from santile.layout import primitives, rings  # noqa: E402
 from santile.layout.draw import Drawer  # noqa: E402
+from santile.r2r6 import buffer  # noqa: E402
 
 RING_INSIDE = (8.0, 4.0)       # inside of the signed-off ring instances, um
 
@@ -28,8 +29,9 @@ def cells(drawer):
     steering = switches.switches_cell(drawer)
     gates = drivers.drivers_cell(drawer)
     dac, _ = macro.macro_cell(drawer, sources, steering, gates, resistor)
+    output, _ = buffer.buffer_cell(drawer)
     return [unit, sources[0], ptap, ntap, mirror, cascoded, pair, resistor[0], steering[0],
-            gates[0], dac]
+            gates[0], dac, output]
 
 
 def main(out):

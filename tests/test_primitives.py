@@ -106,6 +106,61 @@ def test_bad_primitive_fails(tmp_path, call, words):
     assert "FAILED:" in result.stdout and words in result.stdout, result.stdout + result.stderr
 
 
+def built_with_wells(tmp_path, call):
+    """Facts of a built primitive, and how many NWell shapes its cell holds."""
+    result = run(tmp_path, [f"cell, info = {call}", "print('FACTS', json.dumps(facts(info)))",
+                            "print('WELLS', len(drawer.shapes(cell, 'NWell')))"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    facts = json.loads([line for line in lines if line.startswith("FACTS ")][0][len("FACTS "):])
+    wells = int([line for line in lines if line.startswith("WELLS ")][0].split()[1])
+    return facts, wells
+
+
+def test_pmos_pair_is_common_centroid_in_an_nwell(tmp_path):
+    facts, wells = built_with_wells(tmp_path, "primitives.matched_pair(drawer, 'pair', "
+                                              "MosSize('pmos', 3.0, 0.5), units=4, kind='pmos')")
+    assert facts["pattern"] == [["D", "B", "A", "B", "A", "D"], ["D", "A", "B", "A", "B", "D"]]
+    assert centroid(facts, "A") == pytest.approx(centroid(facts, "B"), abs=5)
+    assert wells == 1
+
+
+def test_nmos_mirror_is_interdigitated_without_a_well(tmp_path):
+    facts, wells = built_with_wells(tmp_path, "primitives.current_mirror(drawer, 'mirror', "
+                                              "MosSize('nmos', 1.0, 4.0), kind='nmos')")
+    assert facts["pattern"] == [["D", "B", "B", "A", "B", "B", "D"]]
+    assert centroid(facts, "A") == pytest.approx(centroid(facts, "B"), abs=5)
+    assert wells == 0
+
+
+def test_nmos_cascoded_mirror_of_one_to_one_builds(tmp_path):
+    facts = built(tmp_path, "primitives.cascoded_mirror(drawer, 'cascoded', "
+                            "MosSize('nmos', 1.0, 0.75), MosSize('nmos', 2.0, 0.5), ratio=1, "
+                            "kind='nmos')")
+    assert [label[0] for label in facts["pattern"][0]] == ["D", "A", "B", "D"]
+    top, bottom = facts["rows"]
+    for upper, lower in zip(top, bottom):
+        assert upper["drain"][0] == lower["source"][0]
+
+
+@pytest.mark.parametrize("call", [
+    pytest.param("primitives.current_mirror(drawer, 'm', primitives.MIRROR_UNIT, kind='PMOS')",
+                 id="mirror"),
+    pytest.param("primitives.cascoded_mirror(drawer, 'c', primitives.MIRROR_UNIT, "
+                 "primitives.MIRROR_CASCODE, kind='p')", id="cascoded mirror"),
+    pytest.param("primitives.matched_pair(drawer, 'p', primitives.PAIR_UNIT, kind='nfet')",
+                 id="pair"),
+])
+def test_unknown_kind_is_a_parameter_error(tmp_path, call):
+    result = run(tmp_path, ["from santile.errors import ParameterError",
+                            "try:",
+                            f"    {call}",
+                            "except ParameterError as error:",
+                            "    print('REFUSED', error)"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "REFUSED" in result.stdout and "kind must be one of pmos, nmos" in result.stdout
+
+
 def pitch(facts, axis):
     rows = facts["rows"]
     if axis == 0:

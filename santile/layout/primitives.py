@@ -438,47 +438,118 @@ def signal_pins(drawer, cell, routed, nets):
         drawer.pin(cell, net, Box(left, track.bottom, left + rules.line, track.top), "Metal2")
 
 
-def check_cascode_pair(what, source, cascode):
-    """PMOS source devices under PMOS cascodes at least as wide."""
-    for size, role in ((source, "source"), (cascode, "cascode")):
-        if size.kind != "pmos":
-            raise ParameterError(f"{what} is PMOS, got a {size.kind} {role}")
+SUPPLIES = {"pmos": "VDD", "nmos": "VSS"}     # device kind -> the rail of its sources and dummies
+OUTPUT_LABELS = "BCEFGHJK"                      # output sites of a mirror; D is the dummy's
+
+
+def check_kind(what, kind, sizes):
+    """A kind the primitives know, and every (size, role) of that kind."""
+    if kind not in SUPPLIES:
+        raise ParameterError(f"{what}: kind must be one of {', '.join(SUPPLIES)}, got {kind!r}")
+    for size, role in sizes:
+        if size.kind != kind:
+            raise ParameterError(f"{what} is {kind.upper()}, got {size.kind.upper()} for the "
+                                 f"{role}")
+    return SUPPLIES[kind]
+
+
+def check_cascode_pair(what, source, cascode, kind="pmos"):
+    """Source devices under cascodes of the same kind, the cascodes at least as wide; returns
+    the kind's supply."""
+    supply = check_kind(what, kind, ((source, "source"), (cascode, "cascode")))
     if cascode.w < source.w:
         raise ParameterError(f"cascode w = {cascode.w:g} um is under the source device's "
                              f"{source.w:g} um")
+    return supply
 
 
-# PRIMITIVES
-def current_mirror(drawer, name, unit, ratio=4):
-    """PMOS 1:N mirror: input A diode-connected on IN, N output units B on OUT, interdigitated,
-    a dummy at each row end, inside an ntap ring on VDD and a ptap ring on VSS."""
-    if unit.kind != "pmos":
-        raise ParameterError(f"the current mirror is PMOS, got {unit.kind}")
-    pattern = place.interdigitate({"A": 1, "B": ratio})
-    nets = {"A": {"D": "IN", "G": "IN", "S": "VDD"}, "B": {"D": "OUT", "G": "IN", "S": "VDD"},
-            place.DUMMY: {"D": "VDD", "G": "VDD", "S": "VDD"}}
-    cell = drawer.layout.create_cell(name)
-    rows = [Row(pattern.rows[0], unit, nets, gates="up")]
-    routed = draw_rows(drawer, cell, rows, "VDD")
-    ringed(drawer, cell, routed, "pmos", "VDD")
-    signal_pins(drawer, cell, routed, ("IN", "OUT"))
-    return cell, {"pattern": pattern, "routed": routed}
+@dataclass(frozen=True)
+class Primitive:
+    """A primitive's rows before anything is drawn: its placer pattern, its device rows, the
+    nets local to a column, the rail of its sources and dummies, and its signal pins."""
+    kind: str
+    pattern: place.Pattern
+    rows: list
+    local: tuple
+    supply: str
+    pins: tuple
+
+    def renamed(self, nets):
+        """The same rows with nets renamed (old -> new); a name not in nets stays."""
+        def name(net):
+            return nets.get(net, net)
+
+        rows = [Row(row.labels, row.size,
+                    {label: {terminal: name(net) for terminal, net in terminals.items()}
+                     for label, terminals in row.nets.items()},
+                    row.gates, row.flip, row.under_drain,
+                    None if row.tracks is None else
+                    {side: tuple(tuple(name(net) for net in entry) if isinstance(entry, tuple)
+                                 else name(entry) for entry in entries)
+                     for side, entries in row.tracks.items()})
+                for row in self.rows]
+        return Primitive(self.kind, self.pattern, rows, tuple(name(net) for net in self.local),
+                         name(self.supply), tuple(name(net) for net in self.pins))
 
 
-def cascoded_mirror(drawer, name, source, cascode, ratio=4):
-    """PMOS 1:N low-voltage cascode mirror: a row of source devices over a row of cascodes in
-    the same interdigitated order, each cascode's source under its source device's drain,
+def mirror_pattern(counts, rows=1, columns=None):
+    """One row interdigitated, or more rows in common centroid, a dummy at each row end. Two
+    devices of one unit each have no mirrored order, so they stand side by side."""
+    place.check_whole("rows", rows, 1)
+    if rows == 1:
+        if len(counts) == 2 and set(counts.values()) == {1}:
+            return place.Pattern(((place.DUMMY, *counts, place.DUMMY),))
+        return place.interdigitate(counts)
+    if columns is None:
+        raise ParameterError(f"a mirror of rows = {rows} needs its columns")
+    return place.common_centroid(counts, rows, columns, dummies="ends")
+
+
+def mirror_outputs(ratio, outputs):
+    """Output nets -> units: OUT with ratio units, or the outputs given."""
+    if outputs is None:
+        return {"OUT": ratio}
+    place.check_counts(outputs, "outputs", "net", "units")
+    if len(outputs) > len(OUTPUT_LABELS):
+        raise ParameterError(f"a mirror takes at most {len(OUTPUT_LABELS)} outputs, "
+                             f"got {len(outputs)}")
+    return dict(outputs)
+
+
+def mirror_rows(unit, ratio=4, kind="pmos", outputs=None, inputs=1, rows=1, columns=None):
+    """Rows of a 1:N mirror: input A diode-connected on IN, N output units B on OUT (or, with
+    outputs, each output net's units on their own label), sources and dummies on the kind's
+    supply."""
+    supply = check_kind("the current mirror", kind, ((unit, "unit"),))
+    outputs = mirror_outputs(ratio, outputs)
+    place.check_whole("inputs", inputs, 1)
+    labels = dict(zip(OUTPUT_LABELS, outputs))
+    counts = {"A": inputs, **{label: outputs[net] for label, net in labels.items()}}
+    pattern = mirror_pattern(counts, rows, columns)
+    nets = {"A": {"D": "IN", "G": "IN", "S": supply},
+            **{label: {"D": net, "G": "IN", "S": supply} for label, net in labels.items()},
+            place.DUMMY: {"D": supply, "G": supply, "S": supply}}
+    device_rows = []
+    for index, labels_row in enumerate(pattern.rows):
+        gates = "down" if index == len(pattern.rows) - 1 and index > 0 else "up"
+        device_rows.append(Row(labels_row, unit, nets, gates=gates))
+    return Primitive(kind, pattern, device_rows, (), supply, ("IN", *outputs))
+
+
+def cascoded_mirror_rows(source, cascode, ratio=4, kind="pmos"):
+    """Rows of a 1:N low-voltage cascode mirror: a row of source devices over a row of cascodes
+    in the same interdigitated order, each cascode's source under its source device's drain,
     cascode gates on VBC."""
-    check_cascode_pair("the cascoded mirror", source, cascode)
-    pattern = place.interdigitate({"A": 1, "B": ratio})
+    supply = check_cascode_pair("the cascoded mirror", source, cascode, kind)
+    pattern = mirror_pattern({"A": 1, "B": ratio})
     labels = pattern.rows[0]
     top_nets, bottom_nets, local = {}, {}, []
     count = 0
     for column, label in enumerate(labels):
         key = f"{label}{column}"
         if label == place.DUMMY:
-            top_nets[key] = {"D": "VDD", "G": "VDD", "S": "VDD"}
-            bottom_nets[key] = {"D": "VDD", "G": "VDD", "S": "VDD"}
+            top_nets[key] = {"D": supply, "G": supply, "S": supply}
+            bottom_nets[key] = {"D": supply, "G": supply, "S": supply}
             continue
         if label == "A":
             middle, drain = "XA", "IN"
@@ -486,37 +557,57 @@ def cascoded_mirror(drawer, name, source, cascode, ratio=4):
             count += 1
             middle, drain = f"XB{count}", "OUT"
         local.append(middle)
-        top_nets[key] = {"D": middle, "G": "IN", "S": "VDD"}
+        top_nets[key] = {"D": middle, "G": "IN", "S": supply}
         bottom_nets[key] = {"D": drain, "G": "VBC", "S": middle}
     keys = tuple(f"{label}{column}" for column, label in enumerate(labels))
     rows = [Row(keys, source, top_nets, gates="up"),
             Row(keys, cascode, bottom_nets, gates="down", flip=True, under_drain=True)]
-    cell = drawer.layout.create_cell(name)
-    routed = draw_rows(drawer, cell, rows, "VDD", local)
-    ringed(drawer, cell, routed, "pmos", "VDD")
-    signal_pins(drawer, cell, routed, ("VBC", "IN", "OUT"))
-    return cell, {"pattern": pattern, "routed": routed}
+    return Primitive(kind, pattern, rows, tuple(local), supply, ("VBC", "IN", "OUT"))
 
 
-def matched_pair(drawer, name, unit, units=2):
-    """NMOS pair, A on GA and DA, B on GB and DB, sources on S: common centroid over two rows,
-    a dummy at each row end, inside a ptap ring on VSS."""
-    if unit.kind != "nmos":
-        raise ParameterError(f"the matched pair is NMOS, got {unit.kind}")
+def pair_rows(unit, units=2, kind="nmos"):
+    """Rows of a pair, A on GA and DA, B on GB and DB, sources on S: common centroid over two
+    rows, a dummy at each row end on the kind's supply."""
+    supply = check_kind("the matched pair", kind, ((unit, "unit"),))
     if not isinstance(units, int) or units < 1:
         raise ParameterError(f"units (a device) must be a whole number of at least 1, got {units!r}")
-    columns = units
-    pattern = place.common_centroid({"A": units, "B": units}, rows=2, columns=columns,
+    pattern = place.common_centroid({"A": units, "B": units}, rows=2, columns=units,
                                     dummies="ends")
     nets = {"A": {"D": "DA", "G": "GA", "S": "S"}, "B": {"D": "DB", "G": "GB", "S": "S"},
-            place.DUMMY: {"D": "VSS", "G": "VSS", "S": "VSS"}}
+            place.DUMMY: {"D": supply, "G": supply, "S": supply}}
     rows = [Row(pattern.rows[0], unit, nets, gates="up"),
             Row(pattern.rows[1], unit, nets, gates="down")]
+    return Primitive(kind, pattern, rows, (), supply, ("S", "GA", "GB", "DA", "DB"))
+
+
+def drawn(drawer, name, primitive):
+    """A primitive's rows in a cell of their own, ringed as their kind needs, with pins."""
     cell = drawer.layout.create_cell(name)
-    routed = draw_rows(drawer, cell, rows, "VSS")
-    ringed(drawer, cell, routed, "nmos", "VSS")
-    signal_pins(drawer, cell, routed, ("S", "GA", "GB", "DA", "DB"))
-    return cell, {"pattern": pattern, "routed": routed}
+    routed = draw_rows(drawer, cell, primitive.rows, primitive.supply, primitive.local)
+    ringed(drawer, cell, routed, primitive.kind, primitive.supply)
+    signal_pins(drawer, cell, routed, primitive.pins)
+    return cell, {"pattern": primitive.pattern, "routed": routed}
+
+
+# PRIMITIVES
+def current_mirror(drawer, name, unit, ratio=4, kind="pmos"):
+    """1:N mirror: input A diode-connected on IN, N output units B on OUT, interdigitated,
+    a dummy at each row end. PMOS sits inside an ntap ring on VDD and a ptap ring on VSS,
+    NMOS inside a ptap ring on VSS."""
+    return drawn(drawer, name, mirror_rows(unit, ratio, kind))
+
+
+def cascoded_mirror(drawer, name, source, cascode, ratio=4, kind="pmos"):
+    """1:N low-voltage cascode mirror: a row of source devices over a row of cascodes in
+    the same interdigitated order, each cascode's source under its source device's drain,
+    cascode gates on VBC."""
+    return drawn(drawer, name, cascoded_mirror_rows(source, cascode, ratio, kind))
+
+
+def matched_pair(drawer, name, unit, units=2, kind="nmos"):
+    """Pair, A on GA and DA, B on GB and DB, sources on S: common centroid over two rows,
+    a dummy at each row end, inside the rings of its kind."""
+    return drawn(drawer, name, pair_rows(unit, units, kind))
 
 
 def area_um2(box):
