@@ -198,6 +198,10 @@ def place_groups(kit, placed):
                  size("vcp")[1])
     x = 0
     for key in ("bias", "pair", "load", "vcp"):
+        if key == "pair":
+            # the pair reaches at least to the cascodes' left edge, so that the VCN line at
+            # its right and the load mirror beyond stand over the cascodes whatever its width
+            x = max(x, size("sinks")[0] + gap - size("pair")[0])
         placed[key].x, placed[key].y = x, height - size(key)[1]
         width = size(key)[0]
         if key == "load":
@@ -510,7 +514,8 @@ def signals(wiring, resistor, capacitor):
         w.via("Metal2", x, middle(low))
         sink = w.strap("sinks", net)
         top = w.track("sinks", net, 0)
-        w.line("Metal2", Box(sink.left, top.bottom, x + half, top.top))
+        w.line("Metal2", Box(min(sink.left, x - half), top.bottom, max(sink.right, x + half),
+                             top.top))
         w.via("Metal2", centre_x(sink), middle(top))
         w.via("Metal2", x, middle(top))
 
