@@ -76,10 +76,12 @@ let offset_mv = 1000*(v(out2) - v(inp2))
 print offset_mv
 
 * STEPS
-* The open-loop instance is switched off first: held open, it would drift through the record
-* and set the time step.
-alter vdd1 dc = 0
-alter iref1 dc = 0
+* The open-loop instance's loop is closed first (1 nH, 1 pF), so it sits as a steady follower:
+* held open, it would drift through the record and set the time step, and switched off (VDD at
+* 0 V) with its break elements in place, the extracted cell stalled at a time step under 1 ps
+* at tt, fast, ff_rc_slow and in one mismatch sample.
+alter lbreak = 1e-9
+alter cbreak = 1e-12
 tran 0.5n 2100n
 wrdata steps.txt v(inp2) v(out2)
 .endc

@@ -12,6 +12,6 @@ PAIR = MosSize("pmos", w=3.0, l=0.5)            # input pair unit
 CASCODE_N = MosSize("nmos", w=2.0, l=0.5)       # folding cascodes, gates on VCN
 MIRROR_P = MosSize("pmos", w=1.0, l=0.75)       # load mirror sources
 CASCODE_P = MosSize("pmos", w=2.0, l=0.5)       # load mirror cascodes, gates on VCP
-OUTPUT_P = MosSize("pmos", w=4.0, l=0.4)        # output device unit
-MILLER_SIDE = 9.25                              # cap_cmim, square side, um
-NULLING = ResistorSize("rppd", w=0.5, l=38.0)   # in series with the Miller capacitor, about 20 kOhm
+OUTPUT_P = MosSize("pmos", w=4.0, l=0.3)        # output device unit
+MILLER_SIDE = 11.25                             # cap_cmim, square side, um
+NULLING = ResistorSize("rppd", w=0.5, l=50.0)   # in series with the Miller capacitor, about 26 kOhm

@@ -1,5 +1,6 @@
 """The R2R6 output buffer: a PMOS-input folded cascode and a PMOS common-source output stage."""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -28,8 +29,8 @@ GROUPS = (
     ("MP1", PAIR, 4, "FL", "INN", "TAIL"),
     ("MP2", PAIR, 4, "FR", "INP", "TAIL"),
     # folding sinks and cascodes
-    ("MN1", BIAS_N, 7, "FL", "VBN", "VSS"),
-    ("MN2", BIAS_N, 7, "FR", "VBN", "VSS"),
+    ("MN1", BIAS_N, 8, "FL", "VBN", "VSS"),
+    ("MN2", BIAS_N, 8, "FR", "VBN", "VSS"),
     ("MN3", CASCODE_N, 1, "AL", "VCN", "FL"),
     ("MN4", CASCODE_N, 1, "O1", "VCN", "FR"),
     # cascoded load mirror, input AL
@@ -78,6 +79,10 @@ GAP = 1.0               # between the cores of neighbouring groups, um
 PIN_LENGTH = 0.5        # of a pin shape along its line at the cell's edge, um
 BIAS_GRID = (3, 5)      # rows and columns of the bias mirror's common centroid
 SINK_GRID = (3, 7)      # of the NMOS sink mirror
+# The sink mirror's source and drain tracks, top first in each channel: a VSS track between the
+# two folding nodes, which would otherwise run side by side along every row, their coupling
+# counted twice since they swing in opposite senses
+SINK_TRACKS = ("FL", "VSS", "FR", "VBN", "VCP", "OUT")
 
 
 def listed(name):
@@ -113,6 +118,21 @@ def mirror(kind, diode, outputs, grid):
     return primitive.renamed({"IN": drain})
 
 
+def ordered(primitive, order):
+    """The same rows with the tracks of their source and drain sides in the given order of
+    nets; gate sides keep the order in which their nets are met."""
+    rows = []
+    for row in primitive.rows:
+        side = "down" if row.gates == "up" else "up"
+        nets = primitives.channel_nets(row, side, set(primitive.local))
+        unknown = [net for net in nets if net not in order]
+        if unknown:
+            raise ParameterError(f"nets {', '.join(unknown)} have no place in the track order")
+        tracks = tuple(sorted(nets, key=order.index))
+        rows.append(dataclasses.replace(row, tracks={side: tracks}))
+    return dataclasses.replace(primitive, rows=rows)
+
+
 def group_rows():
     """Every group of the buffer as a primitive's rows, on the schematic's nets."""
     pair = primitives.pair_rows(listed("MP1")[1], listed("MP1")[2], "pmos")
@@ -123,7 +143,8 @@ def group_rows():
         "load": load.renamed({"IN": "AL", "OUT": "O1", "VBC": "VCP", "XA": "PL", "XB1": "PR"}),
         "output": single_row("pmos", ("MO",)),
         "vcp": single_row("pmos", ("MPC",)),
-        "sinks": mirror("nmos", "MNB", ("MN1", "MN2", "MNP", "MS"), SINK_GRID),
+        "sinks": ordered(mirror("nmos", "MNB", ("MN1", "MN2", "MNP", "MS"), SINK_GRID),
+                         SINK_TRACKS),
         "cascodes": single_row("nmos", ("MN3", "MN4")),
         "vcn": single_row("nmos", ("MNC",)),
     }
