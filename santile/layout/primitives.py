@@ -318,7 +318,14 @@ def draw_rows(drawer, cell, rows, supply, local=(), plan=None, trim=()):
         for track in tracks:
             route.via(drawer, cell, "Metal2", x, track.middle, rules)
             ends[track] = strap.right
-        drawer.rect(cell, "Metal3", Box(strap.left, tracks[0].bottom, strap.right, tracks[-1].top))
+        # a strap over close tracks is grown about its middle to the Metal3 minimum area
+        low, high = tracks[0].bottom, tracks[-1].top
+        least = geometry.snap_up(-(-to_area(drawer.kit.rule("Mn_d")) // (strap.right - strap.left)),
+                                 2 * drawer.grid)
+        if high - low < least:
+            grow = snap_up(-(-(least - (high - low)) // 2), drawer.grid)
+            low, high = low - grow, high + grow
+        drawer.rect(cell, "Metal3", Box(strap.left, low, strap.right, high))
     drawn = {track for tracks in used.values() for track in tracks}
     spans = {}
     for channel in channels:
@@ -392,12 +399,14 @@ def gate_contact(drawer, cell, unit, x, y):
 
 
 def tie(drawer, cell, unit, x, y, edge):
-    """Metal1 from a gate contact at (x, y) across to the source strip and down its end."""
+    """Metal1 from a gate contact at (x, y) across to the source strip and down onto its end,
+    which on a unit narrower than its contacts stops short of the diffusion edge."""
     half = drawer.rule("Cnt_a") // 2 + drawer.rule("M1_c1")
     strip = unit.source
     low, high = min(strip.left, x - half), max(strip.right, x + half)
     drawer.rect(cell, "Metal1", Box(low, y - half, high, y + half))
-    near, far = sorted((edge, y + half if y > edge else y - half))
+    end = min(edge, strip.top) if y > edge else max(edge, strip.bottom)
+    near, far = sorted((end, y + half if y > edge else y - half))
     drawer.rect(cell, "Metal1", Box(strip.left, near, strip.right, far))
 
 

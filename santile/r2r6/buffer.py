@@ -215,14 +215,30 @@ def place_groups(kit, placed):
         core = placed[key].outline.core
         return core.width, core.height
 
+    def strap_span(key, nets=None):
+        """Left edge of a group's first strap and right edge of its last, from its core's left;
+        only the straps of the nets given, if any."""
+        outline = placed[key].outline
+        straps = [strap for strap in outline.straps if nets is None or strap.net in nets]
+        return (min(strap.left for strap in straps) - outline.core.left,
+                max(strap.right for strap in straps) - outline.core.left)
+
+    space = route.rules(kit).space("Metal3")
+
     height = max(size("bias")[1], size("pair")[1], size("load")[1] + size("output")[1],
                  size("vcp")[1])
     x = 0
     for key in ("bias", "pair", "load", "vcp"):
         if key == "pair":
             # the pair reaches at least to the cascodes' left edge, so that the VCN line at
-            # its right and the load mirror beyond stand over the cascodes whatever its width
+            # its right and the load mirror beyond stand over the cascodes whatever its width,
+            # and its straps, whose FL and FR lines run down past the sink mirror, stand clear
+            # of the sink mirror's straps
             x = max(x, size("sinks")[0] + gap - size("pair")[0])
+            first, last = strap_span("pair", ("FL", "FR"))
+            low, high = strap_span("sinks")
+            if x + first < high + space and low < x + last + space:
+                x = high + space - first
         placed[key].x, placed[key].y = x, height - size(key)[1]
         width = size(key)[0]
         if key == "load":
@@ -519,10 +535,14 @@ def signals(wiring, resistor, capacitor):
     space = rules.metal_space
     placed = w.placed
 
-    # TAIL: the pair's upper TAIL track runs left onto the bias mirror's TAIL strap
+    # TAIL: the pair's upper TAIL track runs left onto the bias mirror's TAIL strap, which is
+    # carried on to the track's height where the pair's rows put it beyond the strap's end
     strap, track = w.strap("bias", "TAIL"), w.track("pair", "TAIL", 0)
     w.line("Metal2", Box(strap.left, track.bottom, track.left, track.top))
     w.via("Metal2", centre_x(strap), middle(track))
+    if not strap.bottom + half <= middle(track) <= strap.top - half:
+        end = strap.top - half if middle(track) > strap.top - half else strap.bottom + half
+        w.column(centre_x(strap), middle(track), end)
 
     # FL and FR: the pair's straps run down to the cascodes' sources; the sink mirror's tracks
     # run right onto them
