@@ -69,13 +69,9 @@ let loop_deg = 180/pi*cph(-v(out1)/v(inn1))
 let closed_db = db(v(out2))
 wrdata ac_high.txt loop_db loop_deg closed_db
 
-* OFFSET AT MID-SCALE
-alter vin2 dc = 0.18
-op
-let offset_mv = 1000*(v(out2) - v(inp2))
-print offset_mv
-
 * STEPS
+* The transient starts from the operating point at mid-scale, where its input starts.
+alter vin2 dc = 0.18
 * The open-loop instance's loop is closed first (1 nH, 1 pF), so it sits as a steady follower:
 * held open, it would drift through the record and set the time step, and switched off (VDD at
 * 0 V) with its break elements in place, the extracted cell stalled at a time step under 1 ps

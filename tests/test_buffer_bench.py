@@ -196,6 +196,13 @@ def test_settling_just_inside_and_just_past_the_band():
         assert (settle == 0) == settled
 
 
+def test_a_wave_still_ringing_at_the_end_has_no_settling():
+    time = np.linspace(0, 500e-9, 5001)
+    wave = 0.185 + 5e-3 * np.cos(2 * np.pi * 50e6 * time)
+    with pytest.raises(SimulationError, match="still outside the band"):
+        amplifier.settling(time, wave, 100e-9, 500e-9, benches.BAND)
+
+
 def test_a_garbled_table_fails(tmp_path):
     path = tmp_path / "ac_low.txt"
     path.write_text(" frequency loop_db loop_deg closed_db\n 1e3 60 0 0\n 2e3 x 0 0\n")
@@ -213,3 +220,26 @@ def test_an_operating_point_of_two_rows_fails(tmp_path):
     path.write_text(" input output supply load\n 0.02 0.02 1e-5 4e-6\n 0.02 0.02 1e-5 4e-6\n")
     with pytest.raises(SimulationError, match="not one"):
         benches.operating_point(path)
+
+
+# OFFSET BENCH
+# A follower of open-loop gain A whose non-inverting input sits V under INP:
+# OUT - IN = -(IN + A V) / (1 + A)
+FOLLOWER = """
+.subckt r2r6_buffer VDD VSS IREF INP INN OUT
+Vos INP shifted {offset}
+Eout OUT VSS shifted INN {gain}
+Riref VDD IREF 100k
+.ends
+"""
+
+
+@pytest.mark.parametrize("offset, gain", [(2e-3, 1e6), (-3e-3, 1e6), (0.0, 100.0)])
+def test_offset_bench_reads_a_known_follower(tmp_path, offset, gain):
+    from test_benches import run_bench as run_deck_bench
+
+    cells = FOLLOWER.replace("{offset}", f"{offset:g}").replace("{gain}", f"{gain:g}")
+    values = run_deck_bench(tmp_path, "buffer_offset", cells, ["offset_mv", "zero_mv"])
+    for name, level in (("offset_mv", 0.18), ("zero_mv", 0.02)):
+        hand = -1000 * (level + gain * offset) / (1 + gain)
+        assert values[name] == pytest.approx(hand, rel=1e-5)

@@ -72,6 +72,9 @@ def band_exit(time, wave, final, band):
     if outside.size == 0:
         return time[0]
     k = outside[-1]
+    if k == len(wave) - 1:
+        raise SimulationError(f"the wave is still outside the band of {band:g} around {final:g} "
+                              f"at its last sample, time {time[k]:g}")
     edge = final + np.sign(wave[k] - final) * band
     fraction = (edge - wave[k]) / (wave[k + 1] - wave[k])
     return time[k] + fraction * (time[k + 1] - time[k])
