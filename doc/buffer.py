@@ -273,13 +273,19 @@ def step_figures(time, out):
 
 
 def small_signal_figures(folder, code):
+    """The loop's figures at one load, and the closed-loop bandwidth, which is None where the
+    response crosses its -3 dB level more than once (a peak beyond a first fall)."""
     response = amplifier.read_response(Path(folder) / f"ac_{code}.txt", "ac response",
                                        ("loop_db", "loop_deg", "closed_db"))
     loop = amplifier.loop_figures(response["frequency"], response["loop_db"], response["loop_deg"])
+    try:
+        bandwidth = amplifier.bandwidth(response["frequency"], response["closed_db"]) / 1e6
+    except SimulationError as error:
+        if "crosses" not in str(error):
+            raise
+        bandwidth = None
     return {f"gain_{code}": loop["gain_db"], f"unity_{code}": loop["unity_hz"] / 1e6,
-            f"pm_{code}": loop["margin_deg"],
-            f"bandwidth_{code}": amplifier.bandwidth(response["frequency"],
-                                                     response["closed_db"]) / 1e6}
+            f"pm_{code}": loop["margin_deg"], f"bandwidth_{code}": bandwidth}
 
 
 def corner_run(candidate, corner, folder):
@@ -384,7 +390,12 @@ def run_study(candidates, corners, workers):
 
 # TABLES
 def figure(corners, name, pick):
-    return worst({corner: figures[name] for corner, figures in corners.items()}, pick)
+    """(value, corner) of the worst of the corners that gave the figure, or (None, None) if none
+    did, and the corners that gave none."""
+    values = {corner: figures[name] for corner, figures in corners.items()
+              if figures[name] is not None}
+    missing = [corner for corner, figures in corners.items() if figures[name] is None]
+    return (*(worst(values, pick) if values else (None, None)), missing)
 
 
 SUMMARY = (  # heading, figure, worst pick, format, target
@@ -446,8 +457,11 @@ def summary_table(candidates, results):
     for heading, name, pick, form, target in SUMMARY:
         row = [heading, target_text(target)]
         for candidate in candidates:
-            value, where = figure(results[candidate.key]["corners"], name, pick)
-            row.append(marked(f"{value:{form}} ({where})", value, target))
+            value, where, missing = figure(results[candidate.key]["corners"], name, pick)
+            text = "" if value is None else marked(f"{value:{form}} ({where})", value, target)
+            if missing:
+                text += f"{'; ' if text else ''}none read at {', '.join(missing)}"
+            row.append(text)
         rows.append(row)
     row = ["Offset sigma, 40 samples at tt (mV)", target_text(SIGMA_TARGET)]
     for candidate in candidates:
@@ -468,7 +482,8 @@ def corner_table(entry, corners):
         figures = entry["corners"][corner.name]
         row = [corner.name]
         for _, names, form in CORNER_COLUMNS:
-            row.append(" / ".join(f"{figures[name]:{form}}" for name in names))
+            row.append(" / ".join("-" if figures[name] is None else f"{figures[name]:{form}}"
+                                  for name in names))
         rows.append(row)
     return table(["Corner", *(heading for heading, _, _ in CORNER_COLUMNS)], rows)
 

@@ -256,3 +256,28 @@ def test_a_page_without_the_comments_is_not_written(tmp_path, monkeypatch):
 
 def test_bow_is_code_32_against_the_line_of_the_ends():
     assert study.bow({"error_0": 1.0, "error_32": 0.5, "error_63": -2.0}) == pytest.approx(1.0)
+
+
+# A FIGURE THAT SOME CORNERS DID NOT GIVE
+@pytest.mark.parametrize("corners", [
+    {"tt": {"bandwidth_0": 12.0}, "slow": {"bandwidth_0": None}, "fast": {"bandwidth_0": 9.0}},
+    {"fast": {"bandwidth_0": 9.0}, "slow": {"bandwidth_0": None}, "tt": {"bandwidth_0": 12.0}}])
+def test_the_worst_is_taken_over_the_corners_that_gave_it(corners):
+    assert study.figure(corners, "bandwidth_0", "min") == (9.0, "fast", ["slow"])
+
+
+def test_no_corner_gave_the_figure():
+    corners = {"tt": {"bandwidth_0": None}, "slow": {"bandwidth_0": None}}
+    assert study.figure(corners, "bandwidth_0", "min") == (None, None, ["tt", "slow"])
+
+
+def test_a_response_that_crosses_twice_gives_no_bandwidth(tmp_path):
+    frequency = np.logspace(3, 9, 241)
+    closed = np.where((frequency > 2e7) & (frequency < 6e7), -6.0, 0.0)
+    closed[frequency >= 1.5e8] = -10.0
+    loop_db = 60 - 20 * np.log10(frequency / 1e3)
+    phase = -90 * frequency / (frequency + 1e3)
+    rows = "\n".join(f" {f:.6e} {g:.6f} {p:.6f} {c:.6f}"
+                     for f, g, p, c in zip(frequency, loop_db, phase, closed))
+    (tmp_path / "ac_0.txt").write_text(" frequency loop_db loop_deg closed_db\n" + rows + "\n")
+    assert study.small_signal_figures(tmp_path, 0)["bandwidth_0"] is None
