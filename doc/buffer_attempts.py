@@ -207,7 +207,7 @@ def record(attempt, found, made):
             f"sign-off run's decks, with the Miller capacitor at {attempt.side:g} um square, the "
             f"nulling resistor {attempt.length:g} um long and the wiring capacitance on FL and FR "
             f"scaled by {attempt.folding:g}. The note is doc/buffer.rst.", "",
-            *table(["Corner", *(heading for heading, _, _ in CORNER_COLUMNS)], rows), ""]
+            table(["Corner", *(heading for heading, _, _ in CORNER_COLUMNS)], rows), ""]
 
 
 def provenance(command, seconds):
@@ -240,7 +240,7 @@ def main():
         f"From ``{made['command']}`` at {made['commit']}, in {made['seconds'] / 60:.1f} minutes. "
         f"Each entry is the worst of every corner of signoff/r2r6.toml, with its corner; the "
         f"records in doc/buffer/ give every corner. The note is doc/buffer.rst.", "",
-        *summary(ATTEMPTS, results, rows), ""]) + "\n")
+        summary(ATTEMPTS, results, rows), ""]) + "\n")
     print(f"wrote {PAGE.relative_to(ROOT)} and {len(ATTEMPTS)} records in "
           f"{RECORDS.relative_to(ROOT)} ({made['seconds']:.0f} s)")
 

@@ -125,3 +125,16 @@ def test_a_configuration_without_a_row_fails(tmp_path):
                       'min = 10\nunit = "V/us"\n')
     with pytest.raises(ParameterError, match="no row"):
         attempts.limits(config)
+
+
+# PAGES
+def test_a_record_holds_its_table_whole():
+    figures = {"pm_low_deg": 70.0, "pm_high_deg": 62.0, "unity_low_mhz": 9.0,
+               "unity_high_mhz": 25.0, "bandwidth_low_mhz": 12.0, "bandwidth_high_mhz": 40.0,
+               "slew_rise_v_per_us": 8.0, "slew_fall_v_per_us": 9.0, "overshoot_pct": 5.0,
+               "zero_mv": 0.5, "supply_ua": 10.5}
+    made = {"command": "python3 doc/buffer_attempts.py", "commit": "commit abc1234", "seconds": 60}
+    text = "\n".join(attempts.record(attempts.ATTEMPTS[1], {"tt": figures}, made))
+    assert "tt      70.0 / 62.0" in text
+    assert "8.00 / 9.00" in text
+    assert all(len(line) != 1 for line in text.splitlines())
