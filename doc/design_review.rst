@@ -307,6 +307,24 @@ R8 were found on the first landed layout.
        sine_supply_ua, 69.2 uA at tt against 64.0 uA at the operating point
        of one code and an idd_max_ua of 63.99 uA, so switching costs about
        5.2 uA (the same run as S1); the sine_supply row holds it to 80 uA.
+   * - R14. A first stage with an NMOS mirror load cannot turn the PMOS
+       output device down at code 0.
+     - The first stage's output is the drain of a PMOS input device, which
+       stays under the pair's source at about 0.6 V, so the output device's
+       gate never comes near VDD less its threshold. In unity gain with an
+       ideal 4 uA tail and 2 uA sink, OUT at code 0 lies 82 mV above VREFN at
+       tt, 170 mV at ff, 1.32 V, -40 C and 44 mV at ss, 1.08 V, 125 C.
+     - high
+     - The first stage is a PMOS-input folded cascode whose output O1 sits on
+       a cascoded PMOS mirror one gate voltage under VDD, chosen over a
+       current-mirror OTA by the buffer study (doc/buffer.rst), with the
+       supply held to its 11 uA row.
+     - The buffer bench's buffer_zero row at every corner: OUT less the input
+       at 20 mV is +0.41 to +1.69 mV on the extracted cell (``signoff run``
+       at 45da793). The study's plain stage of this finding, with the kit's
+       bias in place of ideal sources, puts it 11.8 to 166.2 mV above the
+       input (80.7 mV at tt). The static bench's zero_error rows on the
+       macro are not built yet (signoff/pending).
    * - R15. The handover study's well-on-X candidate makes the kick worse,
        and its bias check misses the corner extremes.
      - The MSB pair passes about exp(-kick/33 mV) of its current, so the
@@ -332,6 +350,20 @@ R8 were found on the first landed layout.
        MOS capacitor on VBC (HD2 -51.8 to -57.5 dBc) was drawn and not
        adopted: its devices reorder the mismatch draws, and the M2 row at
        slow then read 49.84 mV, a margin 2.8 sigma above its limit.
+   * - R16. The STRING6 tree's ring fault escapes in the macro.
+     - The tree sits beside the divider's taps, whose ptap ring lies within
+       20 um of the tree's NMOS, so deleting the tree's ring leaves LU.b
+       passing and LVS with one substrate net, as in R11. The same holds for
+       a buffer whose bias keeps a ring apart from the buffer's.
+     - medium
+     - The tree and its drivers, the buffer with its bias, and the R2R6
+       switches with their drivers are each one signed-off cell whose ring
+       is its only substrate tie; each ring fault is judged on its cell.
+     - For the buffer: r2r6_buffer holds its bias inside its one ptap ring,
+       and the fault buffer_ptap_ring_deleted is caught by
+       lvs:r2r6_buffer (eight NMOS bodies on an untied substrate) and by
+       drc:r2r6_buffer/LU.b (30 markers) in ``signoff run`` at 45da793. The
+       R2R6 switches and the STRING6 tree are not built yet.
    * - R18. The measurement layer reaches a block.
      - The static post's module imported the systematic-DNL module, which
        imported the IDAC6 package, the placer and the sizing, and the driver
@@ -356,5 +388,5 @@ in which each case was run briefly on the kit's models. S1 to S3 came from a
 second reading of the plan and the specification, with nothing simulated, and
 each holds for the plan as written. R9 to R13 came from the review of the
 DAC-top plan (bias, drivers, macro floorplan, static, settle and startup
-benches). R18 came from the review of the voltage-DAC plan and the package
-layers, and R15 from the same review of the handover study.
+benches). R14, R16 and R18 came from the review of the voltage-DAC plan and
+the package layers, and R15 from the same review of the handover study.

@@ -5,7 +5,8 @@ santile is a Python library of analog layout primitives for the IHP SG13G2 proce
 its sizes that draws a KLayout cell from the kit's SG13_dev PCells, beside an xschem
 schematic and symbol drawn apart from the layout, so that LVS compares two independent
 views. The first block is IDAC6, a 6-bit binary-weighted PMOS current-steering DAC of
-64 uA full scale into 5 kOhm and 1 pF.
+64 uA full scale into 5 kOhm and 1 pF. The second, R2R6, a 6-bit R-2R voltage DAC with an output
+buffer into the same load, has its buffer built so far.
 
 What is built so far:
 
@@ -20,6 +21,7 @@ What is built so far:
 | idac6_switches | the six PMOS switch pairs of IDAC6, bit k being 2^k unit switches (4/0.13 um) a side, in an ntap ring inside a ptap ring |
 | idac6_drivers | the six IDAC6 switch drivers, D<k> to GP<k> and GN<k> through cross-coupled NORs whose gates cross near VSS, NMOS in a ptap ring and PMOS in an NWell with an ntap ring |
 | idac6 | the IDAC6 macro: the array over the switch pairs and the drivers, the bias beside them, VDD, VSS and D0 to D5 on the lower edge and IREF, OUTP and OUTN on the right (186.35 by 75.74 um) |
+| r2r6_buffer | the R2R6 output buffer: a PMOS-input folded cascode with a cascoded PMOS load mirror, a PMOS common-source output stage and a MIM Miller capacitor with an rppd nulling resistor, biased from the 1 uA IREF sink inside the cell; every PMOS in one NWell tied by an ntap ring, and one ptap ring round all as the cell's only substrate tie; IREF, INP and INN on the upper edge, OUT on the lower (67.73 by 35.56 um) |
 
 The guard ring primitive is signed off around the devices of these cells. The lone ring cells
 guard_ring_ptap and guard_ring_ntap are still built, and `make rings` checks them with the
@@ -55,6 +57,15 @@ read by benches/sine_post.py, described in doc/sine.rst) plays 256 codes of a fu
 supply current. The settle bench (benches/settle.sp, read by benches/settle_post.py,
 described in doc/settle.rst) steps the code from 31 to 32 and back at the D pins and prints the
 settling time of OUTP, the MSB's gate crossing and the glitch charge of each edge.
+doc/buffer.rst is the R2R6 buffer study: the folded cascode against current-mirror OTAs at
+schematic level over every corner and 40 offset samples (`python3 doc/buffer.py --workers 4`,
+under two minutes), then the changes that the extracted cell needed, with the compensation
+attempts of doc/buffer_attempts.rst and their records in doc/buffer/ (`python3
+doc/buffer_attempts.py --workers 4`, about a minute, after a sign-off run of signoff/r2r6.toml).
+The buffer bench (benches/buffer.sp, read by benches/buffer_post.py) breaks the loop for the
+phase margin at the loads of codes 0 and 63 and steps a follower for the bandwidth, slew rate and
+settling; benches/buffer_offset.sp gives the follower's offset from operating points alone for
+the 40 mismatch samples.
 santile/rules/latchup.py and santile/rules/wide_space.py are the project's own measurements of
 the latch-up and wide-metal spacing rules; `make rules` runs them on every built cell before the
 sign-off, and doc/primitives.rst gives each cell's figures. doc/design_review.rst lists the findings of the
@@ -69,11 +80,12 @@ the layers below it and never another block (tests/test_layers.py holds both).
 | Layer | Modules |
 |---|---|
 | santile/ (ground) | kit (the kit's layers and rule values), geometry (boxes on the grid), errors |
-| santile/measure/ | waveforms (ngspice tables, band exit, crossings), static (endpoint DNL and INL, worst code), edges (driver edges), settle, startup, spectrum (SFDR), datasheet and pages (tables of the doc pages); block facts such as the bit count, load and band are arguments |
+| santile/measure/ | waveforms (ngspice tables, band exit, crossings), static (endpoint DNL and INL, worst code), edges (driver edges), settle, startup, spectrum (SFDR), amplifier (loop gain and phase margin, closed-loop bandwidth, settling, overshoot and slew rate), datasheet and pages (tables of the doc pages); block facts such as the bit count, load and band are arguments |
 | santile/layout/ | draw, devices, rings (ring plan and drawing), route, place, primitives |
 | santile/analysis/ | expressions, spice, sizing, matching, gradient |
 | santile/rules/ | the own layout checks: latchup, wide_space, ring (the lone ring cells), and loader, which reads a built cell |
 | santile/idac6/ | one module a cell (array, bias, switches, drivers, macro), the IDAC6 studies (bias_study, array_gradient) and benches, the IDAC6 facts that the bench posts pass to measure |
+| santile/r2r6/ | the unit sizes shared by the R2R6 cells, one module a cell (buffer: its device table and layout), and benches, the R2R6 facts that the bench posts pass to measure |
 
 santile/build.py, run inside KLayout, draws every cell of the library.
 
@@ -88,9 +100,10 @@ Each installs what it uses where this Python lacks it: the package with its modu
 and numpy) and, for the tests, pytest. `bash .ci/run` checks the system tools, installs the
 Debian packages it needs, and runs both commands.
 
-The sign-off is `signoff run signoff/idac6.toml`. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list; it is not a sign-off.
+The sign-off is `signoff run` on each configuration in signoff/: signoff/idac6.toml and
+signoff/r2r6.toml, which `make signoff` runs one after the other. Each run's last line is its
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list; it is not a sign-off.
 
 ## What the machine must have
 
