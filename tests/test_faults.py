@@ -105,3 +105,20 @@ def test_patched_layout_halves_the_msb_in_the_same_sites(healthy, halved, kit):
         assert (left, bottom, right) == (old_left, old_bottom, old_right), site
         assert top - bottom == to_dbu(width), site
         assert tuple(unit["activ"]) in activ, f"no Activ of {site} in {gds}"
+
+
+# BUFFER PAIR AT THE LEAST SIZE
+def test_buffer_pair_patch_is_what_the_generator_writes(tmp_path):
+    """The patched sizes give the patched schematic, so the fault changes schematic and layout
+    alike, and every pair device in it is at the kit's least size."""
+    folder = copy(tmp_path / "copy", "buffer_pair_min.patch")
+    first = (FAULTS / "buffer_pair_min.patch").read_text().splitlines()[0]
+    assert first.startswith("# Deliberate test bug")
+    schematic = folder / "xschem" / "r2r6_buffer.sch"
+    patched = schematic.read_text()
+    subprocess.run([sys.executable, "xschem/r2r6_buffer.py"], cwd=folder, check=True)
+    assert schematic.read_text() == patched, "the schematic is not what its generator writes"
+    devices, _ = wired(schematic)
+    pair = [device for device in devices if device["name"].startswith(("MP1", "MP2"))]
+    assert len(pair) == 8
+    assert {(device["w"], device["l"]) for device in pair} == {("0.15u", "0.13u")}
