@@ -123,11 +123,16 @@ installs with it; the tests need `pytest`.
 ## CI time
 
 One whole `bash .ci/run` on a clean clone, with an empty HOME and on two cores
-(`taskset -c 2,3`), took 29 min 41 s at commit f58f134: 109 s of tests, 1303 s of spec rows and
-354 s of planted faults, the rest for the install, the build, the own rule checks, drc, lvs and
-pex. The static bench is most of it: 49 DC sweeps of the macro (nine corners and 40 mismatch
-samples) in the spec rows, and nine more under the halved-MSB fault. It is to be timed again
-before each change that adds a bench; the budget is 60 minutes. The sizing studies
-(`make sizing`, doc/primitive_sizing.py, doc/placement.py, doc/array_gradient.py, doc/bias_study.py), the
-array datasheet (doc/unit_array.py) and the IDAC6 datasheet's plots (doc/idac6_plots.py) are not
-part of CI.
+(`taskset -c 0,1`), took 32 min 34 s at commit 34133ce, with both configurations: 125 s of tests;
+for idac6, 1340 s of spec rows and 380 s of planted faults; for r2r6, 55 s of spec rows (the
+buffer bench at nine corners and the offset bench's 40 samples), 36 s of planted faults and
+17 s of drc, lvs and pex; the rest for the install, the build, the own rule checks and idac6's
+drc, lvs and pex. Another CI run shared the machine on its other six cores for the first half of
+that time. The previous figure, idac6 alone, was 29 min 41 s at commit f58f134. The static bench
+is most of it: 49 DC sweeps of the IDAC6 macro (nine corners and 40 mismatch samples) in the spec
+rows, and nine more under the halved-MSB fault. The plan's budget for r2r6 is 12 minutes once all
+its benches run; today its buffer takes under 2 minutes. It is to be timed again before each
+change that adds a bench; the budget is 60 minutes. The sizing studies (`make sizing`,
+doc/primitive_sizing.py, doc/placement.py, doc/array_gradient.py, doc/bias_study.py), the buffer
+study and its attempts (doc/buffer.py, doc/buffer_attempts.py), the array datasheet
+(doc/unit_array.py) and the IDAC6 datasheet's plots (doc/idac6_plots.py) are not part of CI.
