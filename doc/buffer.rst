@@ -204,7 +204,7 @@ No attempt meets the phase margin, the bandwidth and the slew rate together, eve
 
 The slew row's figure, the rate between 10 % and 90 % of a 320 mV step, is set by the closed-loop bandwidth near code 0 rather than by the current into the Miller capacitor: a single pole at the 7.90 MHz of slow gives 0.8 x 320 mV x 2 pi x 7.90 MHz / ln 9 = 5.8 V/us, under the 6.87 V/us read on the rising edge; the falling edge reads 7.86 V/us (as_built record, slow).
 
-Second reading of the phase margin. The bench's post is compared with a two-pole stand-in whose figures follow by hand (tests/test_buffer_bench.py): its phase margin within 0.3 degrees at 45, 59.5 and 60.5 degrees, and its small-step overshoot within 0.5 points of the second-order relation, which gives 23.3 % at 45 degrees and 8.8 % at 60. On the extracted cell, the small step at mid-scale overshoots 3.2 % at fast and at most 0.9 % at the other corners (as_built record). The loop at mid-scale lies between its two loads and has a left-half-plane zero, so the relation only bounds the margin's order there: an overshoot of 3.2 % is not that of a 45-degree loop.
+Second reading of the phase margin. The bench's post is compared with a two-pole stand-in whose figures follow by hand (tests/test_buffer_bench.py, which passed in ``bash .ci/run`` on a clean clone of 2e70f72): its phase margin within 0.3 degrees at 45, 59.5 and 60.5 degrees, and its small-step overshoot within 0.5 points of the second-order relation, which gives 23.3 % at 45 degrees and 8.8 % at 60. On the extracted cell, the small step at mid-scale overshoots 3.2 % at fast and at most 0.9 % at the other corners (as_built record). The loop at mid-scale lies between its two loads and has a left-half-plane zero, so the relation only bounds the margin's order there: an overshoot of 3.2 % is not that of a 45-degree loop.
 
 Weaknesses
 ----------
