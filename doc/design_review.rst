@@ -305,8 +305,10 @@ R8 were found on the first landed layout.
      - Every stage of bit k is 2^k unit stages wide plus its own wiring
        (doc/drivers.rst); nothing is padded. The sine bench prints
        sine_supply_ua, 69.2 uA at tt against 64.0 uA at the operating point
-       of one code and an idd_max_ua of 63.99 uA, so switching costs about
-       5.2 uA (the same run as S1); the sine_supply row holds it to 80 uA.
+       of one code and an idd_max_ua of 63.99 uA, so under this sine
+       switching costs about 5.2 uA (the same run as S1); the sine_supply
+       row holds it to 80 uA. A code stream that toggles every bit at every
+       update draws more than 80 uA, which no bench runs.
    * - R14. A first stage with an NMOS mirror load cannot turn the PMOS
        output device down at code 0.
      - The first stage's output is the drain of a PMOS input device, which

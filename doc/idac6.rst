@@ -395,8 +395,10 @@ is 0.0004 LSB. A run that also saved the bias nodes (doc/sine.rst) shows VBC, th
 high-impedance IREF pin, swinging 62 mV peak to peak while the codes play, which points at the
 bias. A MOS capacitor of 100 um2 on VBC lowers HD2 to -57.5 dBc and raises HD3 to -56.7 dBc
 (doc/handover.rst), but it was not adopted, because its devices reorder the mismatch draws of the
-bias rows and M2's 40-sample margin at slow then falls under its limit. The drivers' switching
-costs about 5.2 uA beyond the static supply current.
+bias rows and M2's 40-sample margin at slow then falls under its limit. Under this sine the
+drivers' switching costs about 5.2 uA beyond the static supply current. It grows with the number
+of bits that toggle at each update, and a code stream that toggles every bit at every 20 MS/s
+update draws more than 80 uA. The supply row holds for the static worst code.
 
 .. image:: idac6/spectrum_tt.png
 
