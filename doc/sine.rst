@@ -141,7 +141,7 @@ switching costs about 5.2 uA. The static bench's idd_max_ua at tt is 63.99 uA (S
 time, Figures, the deck of a84d456), so the supply row's 80 uA, which the static figure is judged
 against, would still hold with the sine's 69.2 uA. The switching cost grows with the number of
 bits that toggle at each update, and a code stream that toggles every bit at every 20 MS/s update
-draws more than 80 uA. The supply row holds for the static worst code.
+draws more than 80 uA.
 
 The SFDR is set by the six-bit codes themselves. An ideal staircase of the same codes reads
 49.07 dBc with its largest spur in the same bin (second synthetic check below), and the
